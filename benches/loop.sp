@@ -1,0 +1,146 @@
+loop: Housebias differential loop gain in the amplify phase, switches held (the architecture, section Benches)
+* The leaves wired as in the top, phase 2 held as DC levels (P2 = VDD, P1 = P1E = 0), the loop
+* broken by a Tian probe between hb_ota's outputs (OA, OB) and the feedback network (OUTP, OUTN:
+* switches, Cf, CMFB and the 0.5 pF next-stage loads), injected differentially (+-0.5 on each
+* side, the balun). DC-only elements reproduce the switched steady state (design review R4):
+* 1 GH inductors from SP/SN to VCMI + (Vout - VCM) with the sign of the Cf feedback, and from
+* VCMFB to VBPL + Vocm - VCM (the SC CMFB's own law); at the loop's frequencies they are open.
+* IREF is a DC source set from a transient copy of hb_scref (with its own hb_cbias load) run to
+* steady state while the stage is unpowered; then the copy is switched off (its supply at 0) and
+* the stage on (refon = 0) for the operating point and the small-signal runs.
+* The deck fails (an Error line) unless |Vocm - VCM| < 10 mV and |Vod| < 5 mV at the operating
+* point. It prints pm_deg, ugf_mhz, dc_gain_db (the OTA's, = loop gain / beta at 1 kHz), beta
+* (feedback factor from the outputs to the summing nodes at 1 kHz, with Cin), and noise_in_uvrms: an
+* estimate, the amplify phase's output noise from .noise over 1 kHz..10 GHz referred to the input
+* by the ideal gain of 2, summed in power with the sampled kT/C noise of Cs + Cf = 1 pF a side,
+* sqrt(2kT/1pF) differential (the architecture, section Budgets, Noise).
+.param vdd=1.8 fclk=20e6
+.param tper={1/fclk}
+.param tedge=0.1n
+.param tgap=1n
+.param irefdc={1e-12*fclk*0.5}
+.param refon=1
+.param vdds={vdd*(1-refon)}
+
+.include design/hb_switches.spice
+
+* ---- supplies and references
+Vdd vdd 0 {vdds}
+Vvcm vcm 0 {vdds/2}
+Vref vref 0 0.5
+Vsst vsst 0 0
+
+* ---- transient copy of the reference, on its own supply (refon = 0 turns it off)
+Vddr vddr 0 pwl(0 0 1u {vdd*refon})
+Vspdr spdr 0 pwl(0 0 1u {fclk > 10e6 ? vdd*refon : 0})
+* Non-overlapping unit phases: PB1 high in the first half period, PB2 in the second, tgap apart.
+Vu1 u1 0 pulse(0 1 {tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
+Vu2 u2 0 pulse(0 1 {tper/2+tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
+Bpb1 pb1 0 v=v(u1)*v(vddr)
+Bpb1b pb1b 0 v=(1-v(u1))*v(vddr)
+Bpb2 pb2 0 v=v(u2)*v(vddr)
+Bpb2b pb2b 0 v=(1-v(u2))*v(vddr)
+xrefc vref pb1 pb1b pb2 pb2b spdr irefc vddr 0 hb_scref
+Virefc irefc irefl 0
+xbiasc irefl vbtc vbnc vbpc vbplc vcmic vddr 0 hb_cbias
+
+* ---- the stage's amplify phase
+Iref vdd irefn {irefdc*(1-refon)}
+xbias irefn vbt vbn vbp vbpl vcmi vdd 0 hb_cbias
+* OTA inputs crossed as in the top: SP drives INN, SN drives INP.
+xota sn sp oa ob vcmfb vbt vbn vbp vdd vsst 0 hb_ota
+* Tian probe, differential: voltage sources from the network side (+) to the OTA side, current
+* injected into the network side.
+Vpa outp oa dc 0 ac 0
+Vpb outn ob dc 0 ac 0
+Ipa 0 outp dc 0 ac 0
+Ipb 0 outn dc 0 ac 0
+* Phase 2 held: P1 = P1E = 0, P2 = VDD.
+Vp1 p1 0 0
+Vp1b p1b 0 {vdds}
+Vp1e p1e 0 0
+Vp1eb p1eb 0 {vdds}
+Vp2 p2 0 {vdds}
+Vp2b p2b 0 0
+xcmfb outp outn vcm vbpl vcmfb p1 p1b p2 p2b vdd 0 hb_cmfb
+xsw vcm vcm sp sn outp outn vcm vcmi p1 p1b p1e p1eb p2 p2b vdd 0 hb_switches
+Clp outp 0 0.5p
+Cln outn 0 0.5p
+* ---- DC-only elements (design review R4)
+Bfp efp 0 v=v(vcmi)+v(outp)-v(vcm)
+Lfp efp sp 1G
+Bfn efn 0 v=v(vcmi)+v(outn)-v(vcm)
+Lfn efn sn 1G
+Bcm ecm 0 v=v(vbpl)+(v(outp)+v(outn))/2-v(vcm)
+Lcm ecm vcmfb 1G
+* The phase-2 switches' bootstrapped gates: in operation each holds V(A) + kboot*VDD, the charge
+* its boot capacitor took in phase 1 shared with the gate side (hb_bsw's header: kboot about 0.78).
+* Held as DC levels their boot capacitors have no charge, so these DC-only elements give it.
+.param kboot=0.78
+Bg5p eg5p 0 v=v(outp)+kboot*v(vdd)
+Lg5p eg5p xsw.xs5p.g 1G
+Bg5n eg5n 0 v=v(outn)+kboot*v(vdd)
+Lg5n eg5n xsw.xs5n.g 1G
+Bg6p eg6p 0 v=v(vcm)+kboot*v(vdd)
+Lg6p eg6p xsw.xs6p.g 1G
+Bg6n eg6n 0 v=v(vcm)+kboot*v(vdd)
+Lg6n eg6n xsw.xs6n.g 1G
+* The temperature of the run, for kT/C, and the clock frequency, for the control block.
+Btemp tc 0 v=temper
+Bfclk nfclk 0 v={fclk}
+
+.control
+* Reference transient: 30 us covers its start-up; IREF is the mean over the last 10 periods.
+save i(virefc) v(nfclk)
+tran 0.5n 30u
+let tfrom = 30e-6-10/v(nfclk)[0]
+meas tran iref_tran avg i(virefc) from=$&tfrom to=30e-6
+alterparam irefdc = $&iref_tran
+alterparam refon = 0
+reset
+save all
+op
+let vocm_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
+let vod_mv = 1000*(v(outp)-v(outn))
+let tkelvin = v(tc)+273.15
+print vocm_mv vod_mv
+if abs(vocm_mv) >= 10 or abs(vod_mv) >= 5
+  echo "Error: loop bench operating point out of range (need |Vocm - VCM| < 10 mV, |Vod| < 5 mV)"
+else
+  alter vpa acmag=0.5
+  alter vpb acmag=-0.5
+  ac dec 40 1k 10g
+  let vx1 = v(outp)-v(outn)
+  let ip1 = i(vpa)-i(vpb)
+  alter vpa acmag=0
+  alter vpb acmag=0
+  alter ipa acmag=0.5
+  alter ipb acmag=-0.5
+  ac dec 40 1k 10g
+  let vx2 = v(outp)-v(outn)
+  let ip2 = i(vpa)-i(vpb)
+* beta from the current-injection run, where OA = OUTP as in the closed stage (in the voltage
+* run the probe's swing at OA would leak into SP through the OTA and read as a lower beta)
+  let bfb = mag((v(sp)-v(sn))/(v(outp)-v(outn)))
+  let tl = -1/(1-1/(2*(ac1.ip1*vx2 - ac1.vx1*ip2) + ac1.vx1 + ip2))
+  let tdb = db(tl)
+  let tph = cph(tl)*180/pi
+  meas ac ugf_hz when tdb=0 fall=1
+  meas ac ph_ugf find tph when tdb=0 fall=1
+  meas ac t0_db find tdb at=1k
+  meas ac beta find bfb at=1k
+  let pm_deg = 180+ph_ugf
+  let ugf_mhz = ugf_hz/1e6
+  let dc_gain_db = t0_db-20*log10(beta)
+  print pm_deg ugf_mhz dc_gain_db
+  alter ipa acmag=0
+  alter ipb acmag=0
+  alter vpa acmag=1
+  noise v(outp,outn) vpa dec 20 1k 10g
+  let ktc_uv = 1e6*sqrt(2*1.380649e-23*op1.tkelvin/1e-12)
+  let amp_uv = 1e6*onoise_total/2
+  let noise_in_uvrms = sqrt(ktc_uv^2+amp_uv^2)
+  print amp_uv ktc_uv noise_in_uvrms
+end
+.endc
+.end

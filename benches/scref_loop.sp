@@ -1,0 +1,124 @@
+scref_loop: hb_scref alone - reference loop gain (AC) and start-up, current, ripple (transient)
+.param vdd=1.8 fclk=20e6
+.param spd={fclk > 10e6 ? vdd : 0}
+.param tper={1/fclk}
+.param tstop={fclk > 10e6 ? 25u : 30u}
+.include design/hb_scref.spice
+
+* ---------------------------------------------------------------------------------------------
+* Copy 1 (xtr): transient. Supply ramp 0 -> vdd in 1 us, ideal non-overlapping phases of CLKB
+* (1 ns gap, 0.2 ns edges, VSS..VDD), IREF into a 0.7 V source (hb_cbias's diode level).
+* ---------------------------------------------------------------------------------------------
+Vddt vddt 0 pwl(0 0 1u {vdd})
+Vreft vreft 0 dc 0.5
+Vspdt spdt 0 dc {spd}
+Vp1t p1t 0 pulse(0 {vdd} 0.5n 0.2n 0.2n {0.5*tper-1.4n} {tper})
+Vp2t p2t 0 pulse(0 {vdd} {0.5*tper+0.5n} 0.2n 0.2n {0.5*tper-1.4n} {tper})
+Vp1bt p1bt 0 pulse({vdd} 0 0.5n 0.2n 0.2n {0.5*tper-1.4n} {tper})
+Vp2bt p2bt 0 pulse({vdd} 0 {0.5*tper+0.5n} 0.2n 0.2n {0.5*tper-1.4n} {tper})
+Vlt ireft 0 dc 0.7
+xtr vreft p1t p1bt p2t p2bt spdt ireft vddt 0 hb_scref
+
+* ---------------------------------------------------------------------------------------------
+* Copy 2 (xac): loop gain. The SC loop has no DC state, so the arms are held in one phase
+* (PB1 high: arm 1 on X, arm 2 at VSS; X keeps C2 + C1/2, its average capacitance) and the
+* arms' average conductance C1*Fclk is put back as a bench resistor from X to VSS. That is the
+* SC branch's equivalent well below Fclk (fc ~ 0.1 MHz << 5 MHz). C1 is taken from the kit's
+* own MIM parameters and the arms' size (15.65 um squares, two arms), so the X pole sits where
+* the switched branch puts it at every cap corner. Then X follows VREF through the loop
+* (unity follower): H = V(X)/V(VREF), T = H/(1-H); fc where |T| = 1, PM = 180 + phase(T).
+* The DC operating point must be the running one: the run fails (prints nothing) unless
+* |V(X) - VREF| < 20 mV there.
+* ---------------------------------------------------------------------------------------------
+.param carm={sw_cap_mim_ca*(15.65+sw_cap_mim_dw*1e6)*(15.65+sw_cap_mim_dw*1e6)}
+Vdda vdda 0 dc {vdd}
+Vrefa vrefa 0 dc 0.5 ac 1
+Vspda spda 0 dc {spd}
+Vp1a p1a 0 dc {vdd}
+Vp2a p2a 0 dc 0
+Vp1ba p1ba 0 dc 0
+Vp2ba p2ba 0 dc {vdd}
+Vla irefa 0 dc 0.7
+xac vrefa p1a p1ba p2a p2ba spda irefa vdda 0 hb_scref
+Rsc xac.x 0 {1/(2*carm*fclk)}
+.nodeset v(xac.vbn)=0.45 v(xac.vbp)={vdd-0.9} v(xac.x)=0.5 v(xac.d)=0
+
+.csparam tstop={tstop}
+.csparam tper={tper}
+.csparam fclkv={fclk}
+.save i(vlt) v(xac.x)
+
+.control
+* ---------------- loop gain (copy xac) ----------------
+op
+let vxop = v(xac.x)
+if abs(vxop - 0.5) < 0.02
+  ac dec 40 100 100e6
+  let h = v(xac.x)
+  let t = h/(1-h)
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  let fr = frequency
+  let nf = length(tmag)
+  let kc = -1
+  let k = 1
+  while k < nf
+    if tmag[k-1] >= 1
+      if tmag[k] < 1
+        let kc = k
+        break
+      end
+    end
+    let k = k + 1
+  end
+  if kc > 0
+    let wa = ln(tmag[kc-1])/(ln(tmag[kc-1]) - ln(tmag[kc]))
+    let lfc = ln(real(fr[kc-1])) + wa*(ln(real(fr[kc])) - ln(real(fr[kc-1])))
+    let phc = tph[kc-1] + wa*(tph[kc] - tph[kc-1])
+    let ref_pm_deg = 180 + phc
+    let ref_fc_khz = exp(lfc)/1000
+    print ref_pm_deg
+    print ref_fc_khz
+  end
+else
+  echo op not running: X at the operating point is $&vxop V
+end
+* ---------------- start-up, current and ripple (copy xtr) ----------------
+let dtl = tper/400
+let tmx = tper/50
+tran $&dtl $&tstop 0 $&tmx
+linearize i(vlt)
+let dtl = tper/400
+let ii = i(vlt)
+let q = integ(ii)
+let npp = floor(tper/dtl + 0.5)
+let kmax = floor((length(q)-1)/npp)
+let means = vector(kmax)
+let k = 1
+while k <= kmax
+  let means[k-1] = (q[k*npp] - q[(k-1)*npp])/tper
+  let k = k + 1
+end
+let ifin = (q[kmax*npp] - q[(kmax-10)*npp])/(10*tper)
+let kbad = 0
+let k = kmax
+while k >= 1
+  if abs(means[k-1]/ifin - 1) > 0.01
+    let kbad = k
+    break
+  end
+  let k = k - 1
+end
+let iref_ua = ifin*1e6
+let seg = ii[(kmax-10)*npp,kmax*npp]
+let ripple_pct = 100*(vecmax(seg) - vecmin(seg))/ifin
+print iref_ua
+print ripple_pct
+if kbad < kmax - 10
+  let startup_us = kbad*tper*1e6
+  print startup_us
+else
+  echo not settled within the run: no startup_us
+end
+.endc
+.end

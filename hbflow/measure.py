@@ -1,0 +1,261 @@
+"""Figures of the Housebias benches, read from their ngspice raw files.
+
+Called as a bench's post (`python3 -m hbflow.measure settle|tail|vrefstep`), in the project's
+root, with the run folder in $SIGNOFF_DIR. Each prints its figures as `name = number`. A figure
+that cannot be measured is not printed: the command stops with an error and a non-zero exit, so
+the run fails; no figure is made up or defaulted.
+
+Definitions (the architecture, section Benches):
+- The tail current is I(VSST), averaged over whole CLKB periods (rising edge to rising edge).
+- Settling error: |Vod(t_end) - Vod(t_hold)| / |Vod(t_hold)|, with t_end where the amplify phase
+  would have ended (the held phase's P2 rise plus the length of a normal P2 pulse, taken from the
+  normal cycles) and t_hold the end of the held amplify phase (20 normal phases later). The phase
+  ends are taken where P2 starts to fall (95% of its level), before the switches move charge.
+- Start-up: from t = 0 (the start of the supply ramp) until the per-period mean of the tail
+  current stays within 1% of its settled value (the mean of the last 10 periods before the steps).
+- Overshoot: 100 * (peak - final) / (final - initial) of the per-period tail current after a
+  Vref step; a step whose tail moves by less than half the expected 5% is refused (R3).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw
+
+
+class MeasureError(ValueError):
+    """A figure cannot be measured from this record."""
+
+
+# ---------------------------------------------------------------- waveform helpers
+
+def crossings(t, y, level, rising=True):
+    """Times where y crosses level upwards (or downwards), by linear interpolation."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    above = y >= level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    y0, y1 = y[index], y[index + 1]
+    return t[index] + (level - y0) / (y1 - y0) * (t[index + 1] - t[index])
+
+
+def value_at(t, y, when):
+    """y at time when, linearly interpolated; when must lie inside the record."""
+    t = np.asarray(t, float)
+    if np.any(np.asarray(when) < t[0]) or np.any(np.asarray(when) > t[-1]):
+        raise MeasureError(f"time {when} lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    return np.interp(when, t, y)
+
+
+def integral(t, y, start, stop):
+    """The integral of y from start to stop (trapezoids on the simulator's own time points)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([value_at(t, y, start)], y[inside], [value_at(t, y, stop)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+
+def period_means(t, y, edges):
+    """The mean of y over each whole period between consecutive edges."""
+    return np.array([integral(t, y, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def clock_edges(t, clock, rising=True, share=0.5):
+    """Edges of a clock at a share of its highest level (its supply ramps with the others)."""
+    high = float(np.max(clock))
+    if high <= 0:
+        raise MeasureError("the clock never rises")
+    return crossings(t, clock, share * high, rising)
+
+
+def settling_error_pct(t, vod, t_end, t_hold):
+    """|Vod(t_end) - Vod(t_hold)| / |Vod(t_hold)|, in percent."""
+    final = float(value_at(t, vod, t_hold))
+    if abs(final) < 1e-6:
+        raise MeasureError(f"the held output is {final:g} V: no step to judge")
+    return 100.0 * abs(float(value_at(t, vod, t_end)) - final) / abs(final)
+
+
+def startup_time(ends, means, final, tolerance=0.01):
+    """Time (s, from 0) after which every per-period mean stays within tolerance of final.
+
+    ends are the end times of the periods whose means are given. The last period must lie in the
+    band, or the record does not show the value settled."""
+    outside = np.nonzero(np.abs(np.asarray(means) - final) > tolerance * abs(final))[0]
+    if len(means) == 0:
+        raise MeasureError("no whole period to judge start-up")
+    if len(outside) and outside[-1] == len(means) - 1:
+        raise MeasureError("the tail current is still outside 1% of its value at the end of the window")
+    return float(ends[outside[-1]]) if len(outside) else 0.0
+
+
+def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
+    """Overshoot of per-period means after a step at t_step, as % of the step.
+
+    times: each period's end. initial: the mean of the last settle_periods before the step;
+    final: the mean of the last settle_periods of the record; peak: the extreme after the step in
+    the direction of the step. A step under half of expected_pct of the initial value is refused."""
+    times, means = np.asarray(times), np.asarray(means)
+    before = means[times <= t_step][-settle_periods:]
+    after = means[times > t_step]
+    if len(before) < settle_periods or len(after) < 3 * settle_periods:
+        raise MeasureError("too few periods before or after the step")
+    initial, final = float(np.mean(before)), float(np.mean(after[-settle_periods:]))
+    step = final - initial
+    if abs(step) < 0.5 * expected_pct / 100 * abs(initial):
+        raise MeasureError(f"the tail moved by {100 * step / initial:.3g}% for an expected {expected_pct:g}% step: "
+                           "too small to measure an overshoot (R3)")
+    peak = float(np.max(after) if step > 0 else np.min(after))
+    return 100.0 * (peak - final) / step, 100.0 * step / initial
+
+
+def worst(values, limit="max"):
+    """The worst of several values (corners, steps) against a limit of the given side."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return max(values) if limit == "max" else min(values)
+
+
+def ripple_pct(t, y, start, stop):
+    """Peak-to-peak of y between start and stop, as % of its mean there."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    inside = (t >= start) & (t <= stop)
+    mean = integral(t, y, start, stop) / (stop - start)
+    return 100.0 * float(np.ptp(y[inside])) / abs(mean)
+
+
+# ---------------------------------------------------------------- benches
+
+def _plot(folder, name):
+    path = Path(folder) / f"{name}.raw"
+    plots = raw.read(path)
+    transients = [plot for plot in plots if plot.name.lower().startswith("transient")]
+    if len(transients) != 1:
+        raise MeasureError(f"{path}: expected one transient plot, found {len(transients)}")
+    return transients[0]
+
+
+def _last_periods(edges, before, count=10):
+    """The last count whole periods (start, stop) that end at or before the time before."""
+    usable = edges[edges <= before]
+    if len(usable) < count + 1:
+        raise MeasureError(f"fewer than {count} whole periods before {before * 1e6:.3f} us")
+    return usable[-count - 1:]
+
+
+def settle(folder):
+    plot = _plot(folder, "settle")
+    t = plot.scale
+    clk, p2 = plot["v(clk)"], plot["v(p2)"]
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vid = plot["v(inp)"] - plot["v(inn)"]
+    tail = np.abs(plot["i(vsst)"])
+    edges = clock_edges(t, plot["v(clkb)"])
+    period = float(np.median(np.diff(edges)))
+    # The held amplify phases: CLK low for much longer than a normal half period.
+    falls, rises = clock_edges(t, clk, False), clock_edges(t, clk, True)
+    holds = [(fall, next((rise for rise in rises if rise > fall), t[-1])) for fall in falls]
+    holds = [(fall, rise) for fall, rise in holds if rise - fall > 3 * period]
+    if len(holds) != 2:
+        raise MeasureError(f"expected two held amplify phases, found {len(holds)}")
+    high = float(np.median(p2[p2 > 0.5 * np.max(p2)]))  # its settled high level, not an edge's overshoot
+    p2_up, p2_down = crossings(t, p2, 0.5 * high, True), crossings(t, p2, 0.95 * high, False)
+    # A normal amplify pulse: P2's rise to the start of its fall, in the ten cycles before the first hold.
+    normal = [next(down for down in p2_down if down > up) - up for up in p2_up if holds[0][0] - 10 * period < up < holds[0][0] - period]
+    if len(normal) < 5:
+        raise MeasureError("too few normal amplify phases before the first step")
+    length = float(np.median(normal))
+    errors, held, inputs = [], [], []
+    for fall, rise in holds:
+        up = next(up for up in p2_up if up > fall)
+        down = max(down for down in p2_down if down < rise + period / 2)
+        if down - up < 10 * length:
+            raise MeasureError("a held amplify phase is not longer than ten normal ones")
+        errors.append(settling_error_pct(t, vod, up + length, down))
+        held.append(float(value_at(t, vod, down)))
+        inputs.append(float(value_at(t, vid, fall)))
+    if inputs[0] * inputs[1] >= 0 or min(map(abs, inputs)) < 0.05:
+        raise MeasureError(f"the two steps sample {inputs} V: expected one positive and one negative input")
+    gain = (held[0] - held[1]) / (inputs[0] - inputs[1])
+    first = holds[0][0] - period  # the sampling phase of the first step starts one half period before its hold
+    window = _last_periods(edges, first)
+    means = period_means(t, tail, edges[edges <= window[-1]])
+    itail = float(np.mean(means[-10:]))
+    start_up = startup_time(edges[1:len(means) + 1], means, itail)
+    supply = -(plot["v(vdd)"] * plot["i(vdd)"] + plot["v(vdda)"] * plot["i(vdda)"])
+    power = integral(t, supply, window[0], window[-1]) / (window[-1] - window[0])
+    ivcm = integral(t, plot["i(vvcm)"], window[0], window[-1]) / (window[-1] - window[0])
+    return {
+        "error_pct": worst(errors, "max"),
+        "error_rise_pct": errors[0],
+        "error_fall_pct": errors[1],
+        "gain_error_pct": 100.0 * (gain / 2.0 - 1.0),
+        "offset_mv": 1e3 * (held[0] + held[1]) / 2.0 / gain,
+        "itail_ua": 1e6 * itail,
+        "startup_us": 1e6 * start_up,
+        "ripple_pct": ripple_pct(t, tail, window[0], window[-1]),
+        "power_mw": 1e3 * power,
+        "ivcm_ua": 1e6 * ivcm,
+    }
+
+
+def _steady_mean(t, current, clock, count=10):
+    """Mean of the current over the last count whole periods of its clock, checked against the count before."""
+    edges = clock_edges(t, clock)
+    if len(edges) < 2 * count + 1:
+        raise MeasureError("too few periods for a steady-state mean")
+    means = period_means(t, current, edges[-2 * count - 1:])
+    last, before = float(np.mean(means[count:])), float(np.mean(means[:count]))
+    if abs(last - before) > 0.005 * abs(last):
+        raise MeasureError(f"the current still moves by {100 * (last - before) / last:.3g}% between the last two sets of {count} periods")
+    return last
+
+
+def tail(folder):
+    plot = _plot(folder, "tail")
+    t = plot.scale
+    fast = _steady_mean(t, np.abs(plot["i(vsst20)"]), plot["v(clkb20)"])
+    slow = _steady_mean(t, np.abs(plot["i(vsst5)"]), plot["v(clkb5)"])
+    return {"ratio": fast / slow, "itail20_ua": 1e6 * fast, "itail5_ua": 1e6 * slow}
+
+
+def vrefstep(folder):
+    plot = _plot(folder, "vrefstep")
+    t = plot.scale
+    vref = plot["v(vref)"]
+    late = float(vref[-1])
+    steps = crossings(t, vref, late - 0.5 * 0.05 / 1.05 * late, True)
+    if len(steps) == 0:
+        raise MeasureError("VREF never steps up")
+    edges = clock_edges(t, plot["v(clkb)"])
+    means = period_means(t, np.abs(plot["i(vsst)"]), edges)
+    overshoot, step = overshoot_pct(edges[1:], means, float(steps[-1]))
+    return {"overshoot_pct": overshoot, "step_pct": step}
+
+
+BENCHES = {"settle": settle, "tail": tail, "vrefstep": vrefstep}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m hbflow.measure {'|'.join(BENCHES)}  (run folder in $SIGNOFF_DIR)")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("error: $SIGNOFF_DIR is not set: the run folder is unknown")
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (raw.RawError, MeasureError) as error:
+        sys.exit(f"error: {argv[0]}: {error}")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            sys.exit(f"error: {argv[0]}: {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

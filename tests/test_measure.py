@@ -1,0 +1,116 @@
+"""hbflow.raw and hbflow.measure against cases of known figures (tests/cases/make_cases.py)."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hbflow import measure, raw
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_post(bench, folder):
+    """The post as signoff calls it: python3 -m hbflow.measure BENCH with $SIGNOFF_DIR."""
+    return subprocess.run([sys.executable, "-m", "hbflow.measure", bench], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.strip().split("\n"))}
+
+
+def test_exponential_of_known_tau(cases):
+    folder, expected = cases
+    for case in ("settle_tau", "settle_tau_x2", "settle_tau_x4"):
+        got = measure.settle(folder / case)
+        assert got["error_pct"] == pytest.approx(expected[case]["error_rise_pct"], rel=0.02), case
+
+
+def test_a_factor_of_two_in_tau_is_caught(cases):
+    folder, expected = cases
+    base = measure.settle(folder / "settle_tau_x2")["error_pct"]
+    double = measure.settle(folder / "settle_tau_x4")["error_pct"]
+    # Twice the tau leaves exp(L/2tau) times the error: far outside any tolerance, and across the 0.1 % limit.
+    assert double / base == pytest.approx(expected["settle_tau_x4"]["error_rise_pct"] / expected["settle_tau_x2"]["error_rise_pct"], rel=0.05)
+    assert base < 0.1 < double
+
+
+def test_rising_and_falling_steps(cases):
+    folder, expected = cases
+    for case in ("settle_slow_rise", "settle_slow_fall"):
+        got = measure.settle(folder / case)
+        assert got["error_rise_pct"] == pytest.approx(expected[case]["error_rise_pct"], rel=0.02), case
+        assert got["error_fall_pct"] == pytest.approx(expected[case]["error_fall_pct"], rel=0.02), case
+        assert got["gain_error_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_worst_step_is_picked_in_both_orders(cases):
+    folder, _ = cases
+    rise = measure.settle(folder / "settle_slow_rise")
+    fall = measure.settle(folder / "settle_slow_fall")
+    assert rise["error_pct"] == rise["error_rise_pct"] > rise["error_fall_pct"]
+    assert fall["error_pct"] == fall["error_fall_pct"] > fall["error_rise_pct"]
+
+
+def test_worst_of_unequal_corner_values_in_both_orders():
+    assert measure.worst([0.03, 0.08]) == measure.worst([0.08, 0.03]) == 0.08
+    assert measure.worst([61.0, 72.0], "min") == measure.worst([72.0, 61.0], "min") == 61.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([0.03, float("nan")])
+
+
+def test_tail_start_up_and_supply_figures(cases):
+    folder, expected = cases
+    got = measure.settle(folder / "settle_tau")
+    assert got["itail_ua"] == pytest.approx(160, rel=1e-3)
+    assert abs(got["startup_us"] - expected["settle_tau"]["startup_us"]) <= expected["settle_tau"]["period_us"]
+    assert got["power_mw"] == pytest.approx(1.8 * 200e-6 * 1e3, rel=1e-3)
+
+
+def test_truncated_raw_file_fails_clearly(cases):
+    folder, _ = cases
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read(folder / "truncated" / "settle.raw")
+    done = run_post("settle", folder / "truncated")
+    assert done.returncode != 0 and "truncated" in done.stderr and done.stdout == ""
+
+
+def test_post_prints_figures(cases):
+    folder, expected = cases
+    done = run_post("settle", folder / "settle_tau_x2")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["error_pct"] == pytest.approx(expected["settle_tau_x2"]["error_rise_pct"], rel=0.02)
+
+
+def test_vref_step_overshoot(cases):
+    folder, expected = cases
+    overshoot, step = measure.vrefstep(folder / "vref_5pct").values()
+    assert overshoot == pytest.approx(expected["vref_5pct"]["overshoot_pct"], abs=1.0)
+    assert step == pytest.approx(5.0, rel=0.02)
+
+
+def test_vref_step_too_small_is_refused(cases):
+    folder, _ = cases
+    with pytest.raises(measure.MeasureError, match="too small"):
+        measure.vrefstep(folder / "vref_small")
+    done = run_post("vrefstep", folder / "vref_small")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_reader_takes_real_ngspice_output(tmp_path):
+    """A real and a complex plot written by ngspice itself; a missing ngspice fails this test."""
+    deck = tmp_path / "probe.sp"
+    deck.write_text("* raw probe\nv1 a 0 dc 0 ac 1 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\nset num_threads=1\n"
+                    "tran 10n 2u\nwrite probe.raw v(b)\nac dec 5 1k 10meg\nwrite ac.raw v(b)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (tran,) = raw.read(tmp_path / "probe.raw")
+    assert tran.name.startswith("Transient") and tran.scale[-1] == pytest.approx(2e-6)
+    (ac,) = raw.read(tmp_path / "ac.raw")
+    gain = np.abs(ac["v(b)"])
+    corner = np.interp(0.5 ** 0.5, gain[::-1], np.real(ac.scale)[::-1])
+    assert corner == pytest.approx(1 / (2 * np.pi * 1e3 * 1e-9), rel=0.05)

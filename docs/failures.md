@@ -1,0 +1,85 @@
+# Design failures
+
+Each failure met while building Housebias: what failed, its cause, its fix. Figures are from the
+schematic (the kit's SKY130 models in ngspice) and name the run or bench that showed them.
+
+## Blocks
+
+### hb_ota: DC gain 58 dB in the first cut
+- What: the first OTA, input pair at L = 0.18 um with 0.09 V across it, gave 58 dB of DC gain
+  (design run of bench ota, tt), against the 66 dB of the architecture (section Blocks, hb_ota).
+- Cause: at L = 0.15-0.18 um the pair's gm/gds is about 10 at Vds = 0.2 V (drain-induced
+  barrier lowering), which caps a single-cascode telescopic stage near 64 dB whatever the cascode.
+- Fix: pair at 48/0.25 um (8 fingers of 6 um): gm/ID = 20.0 at tt, Cin 92 fF a side (bench ota,
+  tt, 20 MS/s), and a higher VBN; DC gain 70.6 dB open loop (bench ota), 68.3 dB in the loop
+  (bench loop, tt, 20 MS/s). The plan's 80/0.15 um was only a starting size (design review R5 asks
+  for gm/ID = 20 as simulated, which this meets).
+
+### hb_cbias: cascode and tail headroom lost at the corners
+- What: the NMOS cascode had -14 mV of Vds - Vdsat at ss_hot, 20 MS/s, and the tail 49 mV at
+  ss_cold, 5 MS/s (bench ota).
+- Cause: the self-cascode generator that set the tail's Vds follows sqrt(I/mu), which moved 2.9x
+  between those corners and over the 4:1 current step.
+- Fix: the tail's Vds comes from an lvt/svt pair with tied gates (a threshold difference, nearly
+  flat over corners and current); VBN is built on top of it. Least margin now 62.6 mV (bench ota,
+  ss_hot, 20 MS/s).
+
+### hb_cbias: load margin at ss_cold, 5 MS/s
+- What: 36-40 mV of load Vsd - Vdsat at ss_cold, 5 MS/s (bench ota), against 50 mV.
+- Cause: the triode devices of the VBP self-cascode were too short, so VBP left the loads too
+  little Vsd at the low current.
+- Fix: those devices lengthened from 0.6 to 0.82 um; 67 mV at ss_cold, 5 MS/s (bench ota).
+
+### hb_bsw: on-resistance at the limit at ss_hot
+- What: 196 ohm at ss_hot, 1.01 V (bench bsw) against the 200 ohm that a switch in the loop may
+  have (the architecture, section Blocks, hb_switches), with a 10 um switch and a 0.1 pF boot
+  capacitor.
+- Cause: the boot capacitor shares its charge with about 35 fF of gate-side parasitics, so the
+  gate reaches only V(A) + 0.77 VDD, and hot ss devices have the least mobility.
+- Fix: 12 um switch with a 0.12 pF boot capacitor: 157 ohm worst (bench bsw, ss_hot).
+
+### hb_nov: slow edges, then a short gap
+- What: P1B rose in 0.386 ns at ss_cold (bench nov) against 0.3 ns; with stronger drivers the
+  gap at tt fell to 0.86 ns against the 1 ns planned.
+- Cause: driver PMOS too weak for about 80 fF of switch gates; then the faster drivers shortened
+  the loop that sets the gap.
+- Fix: drivers p8 (P1B, P2B) and p6 (P1, P2): 0.23 ns at ss_cold; gap-delay inverters lengthened
+  from L = 0.5 to 0.6 um: gap 0.97 ns at tt, 0.65 ns at ff_cold, 1.45 ns at ss_cold (bench nov).
+
+## Benches and measurement
+
+### settle: a settling error of 96% that was the measurement's
+- What: the first settle run at tt, 20 MS/s printed error_pct = 96.3 while the output had
+  settled to 0.4 V within 12 ns of the amplify phase's start.
+- Cause: hbflow.measure placed the end of the amplify phase where P2 fell through 95% of its
+  highest value; P2 overshoots to 1.91 V at its rising edge, so 95% of that lies above its
+  settled 1.80 V and the "end" was found just after the phase began.
+- Fix: the threshold is 95% of P2's settled high level (the median of its high samples):
+  error_pct = 0.012 on the same raw file.
+
+### loop: beta read 0.347 instead of 0.45
+- What: the loop bench printed beta = 0.347 at tt, 20 MS/s, where Cs = Cf = 0.5 pF and 0.1 pF of
+  input capacitance give 0.45.
+- Cause: beta was taken from the voltage-injection run, where the probe holds the OTA's output
+  at 0.5 V against 0.4 mV on the network side; that swing reaches SP through the OTA's own
+  capacitances and reads as extra input capacitance (about 0.44 pF).
+- Fix: beta is taken from the current-injection run, where the OTA output and the network side
+  are one node, as in the closed stage: 0.454.
+
+### loop: no transient with the stage powered
+- What: the reference transient of the loop bench stopped at its first time point ("timestep too
+  small", node vbt) and the operating point alone failed in another try.
+- Cause: the DC-only elements of the held stage (1 GH inductors in loops through behavioural
+  sources) and the bootstrapped switches' uncharged boot capacitors gave the transient's start
+  and the operating point no sound solution.
+- Fix: the stage is unpowered during the reference transient and the reference copy unpowered
+  after it; the four phase-2 switches' bootstrapped gates get DC-only elements at
+  V(A) + 0.78 VDD, the level they reach in operation (hb_bsw).
+
+### settle: 10 minutes and more for one run
+- What: the first settle run (gear, reltol 1e-4 throughout, 1 ns step limit) needed 90 s for
+  2 us of a 25 us record; a whole run had not finished after 14 minutes.
+- Cause: about 350 devices evaluated at some 450 time points a clock period.
+- Fix: trapezoidal integration with reltol 1e-3 through the start-up (the tail figures need
+  0.1%), reltol 1e-4 and vntol 0.1 uV from a microsecond before the steps, and a step limit of a
+  tenth of a period (a limit of T/10 took fewer points than none or T/50).
