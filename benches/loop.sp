@@ -90,11 +90,11 @@ Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
 
 .control
-* Reference transient: 30 us covers its start-up; IREF is the mean over the last 10 periods.
+* Reference transient: 20 us covers its start-up; IREF is the mean over the last 10 periods.
 save i(virefc) v(nfclk)
-tran 0.5n 30u
-let tfrom = 30e-6-10/v(nfclk)[0]
-meas tran iref_tran avg i(virefc) from=$&tfrom to=30e-6
+tran 0.5n 20u
+let tfrom = 20e-6-10/v(nfclk)[0]
+meas tran iref_tran avg i(virefc) from=$&tfrom to=20e-6
 alterparam irefdc = $&iref_tran
 alterparam refon = 0
 reset

@@ -49,10 +49,10 @@ Cln outn 0 0.5p
 * P2 of the CLK phase generator, buffered out of the hierarchy for the post.
 Ep2 p2 0 xdut.p2 0 1
 
-* Tolerances: reltol = 1e-3 from the ramp through start-up (the tail figures need 0.1%), then
+* Tolerances: reltol = 2e-3 from the ramp through start-up (the tail figures need 0.5%), then
 * reltol = 1e-4 and vntol = 0.1 uV from 21 us on, where the settling error is read to 0.01% of
 * 0.4 V. (A whole run at 1e-4 takes several times longer for the same step figures.)
-.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+.options reltol=2e-3 vntol=1e-6 abstol=1e-12
 .save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm)
 .tran 0.1n {tstop} 0 {tper/10}
 

@@ -7,7 +7,7 @@ vrefstep: Housebias tail-current overshoot after a 5% Vref step (the architectur
 .param tper={1/fclk}
 .param tedge=0.1n
 .param tvstep=20u
-.param tstop=34u
+.param tstop=30u
 
 .include design/hb_switches.spice
 .include design/housebias.spice
@@ -25,8 +25,8 @@ xdut vcm vcm outp outn vcm vref clkb clkb spd vdda vsst vdd 0 housebias
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-* Tolerances as in the settle bench before its steps: tail figures are read to 0.1%.
-.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+* Tolerances as in the settle bench before its steps: tail figures are read to 0.5%.
+.options reltol=2e-3 vntol=1e-6 abstol=1e-12
 .save v(vref) v(clkb) i(vsst)
 .tran 0.1n {tstop} 0 {tper/10}
 

@@ -185,7 +185,12 @@ def settle(folder):
     window = _last_periods(edges, first)
     means = period_means(t, tail, edges[edges <= window[-1]])
     itail = float(np.mean(means[-10:]))
-    start_up = startup_time(edges[1:len(means) + 1], means, itail)
+    try:
+        start_up = 1e6 * startup_time(edges[1:len(means) + 1], means, itail)
+    except MeasureError as error:
+        # The other figures stand; this one is not printed, so its row has no value and fails.
+        print(f"settle: startup_us not printed: {error}", file=sys.stderr)
+        start_up = None
     supply = -(plot["v(vdd)"] * plot["i(vdd)"] + plot["v(vdda)"] * plot["i(vdda)"])
     power = integral(t, supply, window[0], window[-1]) / (window[-1] - window[0])
     ivcm = integral(t, plot["i(vvcm)"], window[0], window[-1]) / (window[-1] - window[0])
@@ -196,7 +201,7 @@ def settle(folder):
         "gain_error_pct": 100.0 * (gain / 2.0 - 1.0),
         "offset_mv": 1e3 * (held[0] + held[1]) / 2.0 / gain,
         "itail_ua": 1e6 * itail,
-        "startup_us": 1e6 * start_up,
+        "startup_us": start_up,
         "ripple_pct": ripple_pct(t, tail, window[0], window[-1]),
         "power_mw": 1e3 * power,
         "ivcm_ua": 1e6 * ivcm,
@@ -216,11 +221,14 @@ def _steady_mean(t, current, clock, count=10):
 
 
 def tail(folder):
-    plot = _plot(folder, "tail")
-    t = plot.scale
-    fast = _steady_mean(t, np.abs(plot["i(vsst20)"]), plot["v(clkb20)"])
-    slow = _steady_mean(t, np.abs(plot["i(vsst5)"]), plot["v(clkb5)"])
-    return {"ratio": fast / slow, "itail20_ua": 1e6 * fast, "itail5_ua": 1e6 * slow}
+    fast, slow = _plot(folder, "tail20"), _plot(folder, "tail5")
+    period_fast = float(np.median(np.diff(clock_edges(fast.scale, fast["v(clkb)"]))))
+    period_slow = float(np.median(np.diff(clock_edges(slow.scale, slow["v(clkb)"]))))
+    if not 3.9 < period_slow / period_fast < 4.1:
+        raise MeasureError(f"the two runs are clocked at periods {period_fast:g} and {period_slow:g} s, not 1:4")
+    high = _steady_mean(fast.scale, np.abs(fast["i(vsst)"]), fast["v(clkb)"])
+    low = _steady_mean(slow.scale, np.abs(slow["i(vsst)"]), slow["v(clkb)"])
+    return {"ratio": high / low, "itail20_ua": 1e6 * high, "itail5_ua": 1e6 * low}
 
 
 def vrefstep(folder):
@@ -250,6 +258,7 @@ def main(argv):
         figures = BENCHES[argv[0]](folder)
     except (raw.RawError, MeasureError) as error:
         sys.exit(f"error: {argv[0]}: {error}")
+    figures = {name: value for name, value in figures.items() if value is not None}
     for name, value in figures.items():
         if not np.isfinite(value):
             sys.exit(f"error: {argv[0]}: {name} is not finite")

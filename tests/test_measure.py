@@ -71,6 +71,16 @@ def test_tail_start_up_and_supply_figures(cases):
     assert got["power_mw"] == pytest.approx(1.8 * 200e-6 * 1e3, rel=1e-3)
 
 
+def test_unsettled_tail_prints_no_start_up(cases):
+    """A tail still outside 1% at the end of the window gives no start-up figure; the others stand."""
+    folder, _ = cases
+    done = run_post("settle", folder / "settle_tail_unsettled")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert "startup_us" not in got and "error_pct" in got
+    assert "startup_us not printed" in done.stderr
+
+
 def test_truncated_raw_file_fails_clearly(cases):
     folder, _ = cases
     with pytest.raises(raw.RawError, match="truncated"):
@@ -84,6 +94,14 @@ def test_post_prints_figures(cases):
     done = run_post("settle", folder / "settle_tau_x2")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["error_pct"] == pytest.approx(expected["settle_tau_x2"]["error_rise_pct"], rel=0.02)
+
+
+def test_tail_ratio_of_two_runs(cases):
+    folder, expected = cases
+    got = measure.tail(folder / "tail_ratio")
+    assert got["ratio"] == pytest.approx(expected["tail_ratio"]["ratio"], rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="not 1:4"):
+        measure.tail(folder / "tail_same_clock")
 
 
 def test_vref_step_overshoot(cases):

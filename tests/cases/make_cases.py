@@ -27,7 +27,7 @@ def _clock(t, period, shift=0.0):
     return rise - fall
 
 
-def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2):
+def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6):
     """A settle record: CLKB free-running, CLK held low for 21 phases after each of two sampled steps.
 
     In each held amplify phase Vod = Vfinal * (1 - exp(-(t - t2) / tau)) from the P2 rise t2, so the
@@ -63,8 +63,8 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
         t2 = start + gap + 0.1e-9
         inside = (t >= t2) & (t < start + 10.75 * period)  # held until the reset a quarter period later
         vod[inside] = direction * 2 * vid * (1 - np.exp(-(t[inside] - t2) / tau))
-    # Tail: rises as 1 - exp(-t/0.2us) from 0, with a small ripple at 2 fclk.
-    tail = itail * (1 - np.exp(-t / 0.2e-6)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * t))
+    # Tail: rises as 1 - exp(-t/tail_tau) from 0, with a small ripple at 2 fclk.
+    tail = itail * (1 - np.exp(-t / tail_tau)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * t))
     supply = np.full_like(t, VDD)
     names = ["time", "v(clk)", "v(clkb)", "v(p2)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsst)",
              "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)", "i(vvcm)"]
@@ -72,7 +72,7 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
     data = np.column_stack([t, clk, clkb, p2, vcm + vin, vcm - vin, vcm + vod / 2, vcm - vod / 2, tail,
                             supply, -40e-6 * np.ones_like(t), supply, -tail, 1e-6 * np.ones_like(t)])
     raw.write(path, "Transient Analysis", names, kinds, data, title="settle case")
-    expected_start = 0.2e-6 * np.log(100)  # 1 - exp(-t/0.2us) within 1%
+    expected_start = tail_tau * np.log(100)  # 1 - exp(-t/tail_tau) within 1%
     return {"error_rise_pct": 100 * np.exp(-length / tau_rise),
             "error_fall_pct": 100 * np.exp(-length / tau_fall), "period_us": period * 1e6,
             "itail_ua": itail * 1e6, "startup_us": expected_start * 1e6, "gain_error_pct": 0.0}
@@ -103,6 +103,19 @@ def vrefstep_case(path, fclk=20e6, step_pct=5.0, damping=0.5, itail=160e-6):
     return {"overshoot_pct": overshoot_pct, "step_pct": step_pct}
 
 
+def tail_case(folder, fast=20e6, slow=5e6, itail_fast=160e-6, itail_slow=41e-6):
+    """Two tail records (tail20.raw, tail5.raw), each a tail current settling as 1 - exp(-t/1us)
+    at its own clock, so the ratio of the settled currents is itail_fast / itail_slow."""
+    expected = {}
+    for name, fclk, itail in (("tail20", fast, itail_fast), ("tail5", slow, itail_slow)):
+        period = 1 / fclk
+        t = np.linspace(0, 24e-6, int(24e-6 / period) * 40 + 1)
+        current = itail * (1 - np.exp(-t / 1e-6)) * (1 + 0.01 * np.sin(4 * np.pi * fclk * t))
+        raw.write(Path(folder) / f"{name}.raw", "Transient Analysis", ["time", "v(clkb)", "i(vsst)"],
+                  ["time", "voltage", "current"], np.column_stack([t, VDD * _clock(t, period), current]), title="tail case")
+    return {"ratio": itail_fast / itail_slow}
+
+
 def truncated_case(path, source):
     """The first 60% of a whole raw file: a run cut off while writing."""
     blob = Path(source).read_bytes()
@@ -120,12 +133,16 @@ def make(folder):
         "settle_tau_x4": {"tau_rise": 6e-9, "tau_fall": 6e-9},  # about 2 %: over the 0.1 % limit
         "settle_slow_rise": {"tau_rise": 4e-9, "tau_fall": 2e-9},
         "settle_slow_fall": {"tau_rise": 2e-9, "tau_fall": 4e-9},
+        "settle_tail_unsettled": {"tail_tau": 1e-6},            # 1% needs 4.6 us; the record has 3 us
     }.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)
     for name, keywords in {"vref_5pct": {}, "vref_small": {"step_pct": 1.0}}.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = vrefstep_case(folder / name / "vrefstep.raw", **keywords)
+    for name, keywords in {"tail_ratio": {}, "tail_same_clock": {"slow": 20e6}}.items():
+        (folder / name).mkdir(exist_ok=True)
+        expected[name] = tail_case(folder / name, **keywords)
     (folder / "truncated").mkdir(exist_ok=True)
     truncated_case(folder / "truncated" / "settle.raw", folder / "settle_tau" / "settle.raw")
     return expected
