@@ -23,9 +23,17 @@
 *  held from power-on (CK lifts DN) until X is within n*Ut*ln4 (40-55 mV) of VREF, as the start-up pair MA/MB
 *  decides (I(MB) > I(MA)/4 + 0.05 Is). While held: VG is set by a proportional start-up loop (MA's current,
 *  x1.5, x6 at SPD = 1, sinks from the replica diode P = one MR finger; MR <= 2.7x its final current, nominal),
-*  the second stage is off, O1 sits at N1 (no wind-up), and RF is shorted and CF2 charged so the filter starts
+*  the second stage is off, O1 sits at N1 (at ss_cold still 70 mV low at release), RF is shorted and CF2 charged so the filter starts
 *  at VG. After release only MU's ~2.5 nA flows; the start-up re-engages if X falls below 0.06-0.34 V
 *  (ff_hot..ss_cold; the X sawtooth minimum is 0.45 V). The bias loop has its own power-on kick (CK2/MK).
+* Start-up budget at both speeds (limit 20 us to 1% of the current, from a 1 us supply ramp): ramp 1 us;
+*  bias kick and beta multiplier 1-3 us; preset, VG slewed by the preset sink (1.5 I(MA) at SPD = 0, 6 I(MA) at
+*  SPD = 1) until X is within 40-55 mV of VREF; then the amplifier, linear (no slewing), loop fc ~90 kHz, and
+*  the filter. Bench scref_loop at tt (signoff sim, schematic): 12.2 us at 5 MS/s, 11.9 us at 20 MS/s. At
+*  ss_cold, 21.2 and 21.35 us: the preset's slow slew at SPD = 0 and O1 dragged by Cc while held; open, in the
+*  pending list as row ref_startup, with the three attempts in the project's failure notes.
+* SPD also scales the preset sink (XMPS2/XMPD2). The specification has SPD retune only the filter: this is
+*  open in the pending list until a start-up drive that serves both speeds without SPD is built.
 .subckt hb_scref VREF PB1 PB1B PB2 PB2B SPD IREF VDD VSS
 * --- switched-capacitor branch: two arms of C1/2, opposite phases, C2 at X
 XMS1A X PB1 A1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ arm 1 to X in PB1; W=3: Ron*C1/2 well under 3 ns at ss_cold, less speed-dependent sawtooth (ratio)

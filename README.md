@@ -67,7 +67,7 @@ are missing), runs `make test`, prints signoff/pending and fails on SIGNOFF FAIL
 | VREF | 0.50 V from outside; a gate only |
 | CLK | sample clock, 50% duty: high = phase 1 (sample/reset), low = phase 2 (amplify); may be gated or held |
 | CLKB | bias clock: the **ungated** sample clock, never stopped, at the same frequency as CLK. A held CLKB lets the reference's arms go static, the loop shut MR off and the bias collapse; restart then takes the whole start-up (design review R7) |
-| SPD | 1 at 20 MS/s, 0 at 5 MS/s; retunes only the reference's RC filter |
+| SPD | 1 at 20 MS/s, 0 at 5 MS/s; retunes the reference's RC filter. In this first cut it also scales the reference's start-up drive, which the specification does not allow: open, in signoff/pending |
 | VDDA | OTA supply only; tie to VDD |
 | VSST | source of the OTA tail device only, so I(VSST) is the tail current (design review R3); tie to VSS |
 | VDD, VSS | 1.62-1.98 V; everything else |

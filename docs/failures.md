@@ -46,6 +46,38 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - Fix: drivers p8 (P1B, P2B) and p6 (P1, P2): 0.23 ns at ss_cold; gap-delay inverters lengthened
   from L = 0.5 to 0.6 um: gap 0.97 ns at tt, 0.65 ns at ff_cold, 1.45 ns at ss_cold (bench nov).
 
+### hb_scref: start-up over 20 us at ss_cold (open; three attempts recorded)
+- What: the reference alone reaches 1% of its current in 21.2 us at 5 MS/s and 21.35 us at
+  20 MS/s at ss_cold (bench scref_loop, `signoff sim ... scref_loop --corner tt,ss_cold --at
+  fclk=5e6,20e6`), against 20 us; 12.2 and 11.9 us at tt in the same run.
+- Cause, read from the nodes of a transient of the same deck: (1) at 5 MS/s the start-up preset
+  sinks only 1.5 I(MA), about 0.5 uA at ss_cold, from VG, which carries about 16 pF while held
+  (Cc 10 pF through the held O1, CF2 3.6 pF, MR's and MO's gates), so VG falls at about
+  40 mV/us and takes some 11 us to turn MR on; (2) at 20 MS/s the preset reaches VREF in time,
+  but O1, held at N1 while VG slewed, is 70 mV under its running level at release (the mirror
+  diodes carry 65 nA of their 400 nA, the rest charges Cc), so M7 lifts VG by 70 mV, X falls
+  to 0.11 V, under the keep-off threshold, and the start-up runs again.
+- Attempt 1: O1 held at a replica of M6/M7 (1 uA, held only) and a boost sink of 9 I(MA)
+  while an X-low detector is on. At tt the boost slewed VG past the point where X could follow
+  (X pole 0.13 us at 20 MS/s): X overshot to 0.71 V, the release came with O1 far off, and the
+  start-up took 14.5 us at tt, 28.4 us at ss_cold, 20 MS/s (transient of the scref_loop deck).
+  Withdrawn.
+- Attempt 2: the replica hold alone: 13.25 us at tt, 20 MS/s, 21.5 us and 25.6 us at ss_cold,
+  20 and 5 MS/s (same transient). The replica's 1 uA cannot hold O1 against Cc while VG
+  slews. Withdrawn.
+- Attempt 3: an 8x replica (8 uA, on only while held) holding O1 through a wider switch, and
+  the preset sink doubled (3 I(MA) at SPD = 0, 6 I(MA) at SPD = 1). The reference never
+  released at any of tt and ss_cold, 5 and 20 MS/s (scref_loop, `signoff sim ... --corner
+  tt,ss_cold --at fclk=5e6,20e6`): no startup_us, 0.27 uA at 30 us at tt, 5 MS/s. A transient
+  of the deck at tt, 5 MS/s showed D held high throughout, VG stuck at 0.86-0.93 V, X at
+  0.02-0.19 V, and VBP and VBN drifting by about 0.5 V and 0.2 V over the 30 us; the cause was
+  not traced further. Withdrawn, and the committed circuit restored; the figures above are
+  from a re-run of the restored circuit.
+- Fix: not yet. After three attempts the row ref_startup stays unmet with its best figure,
+  21.35 us at ss_cold, 20 MS/s (and the locked startup row at ss_cold with its own figure), in
+  signoff/pending. The next approach takes Cc off VG while the start-up holds it, so that
+  neither the preset slews 16 pF nor O1 is dragged; it belongs to the corner work.
+
 ## Benches and measurement
 
 ### settle: a settling error of 96% that was the measurement's
@@ -83,3 +115,12 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - Fix: trapezoidal integration with reltol 1e-3 through the start-up (the tail figures need
   0.1%), reltol 1e-4 and vntol 0.1 uV from a microsecond before the steps, and a step limit of a
   tenth of a period (a limit of T/10 took fewer points than none or T/50).
+
+### tail: over 20 minutes a corner
+- What: the tail bench as the architecture first drew it, two copies of the top in one
+  transient (20 MS/s and 5 MS/s), had not finished after 20 minutes at tt.
+- Cause: one transient steps both copies together, so the 5 MS/s copy was solved at every time
+  point that the 20 MS/s one needed.
+- Fix: one copy run twice in one deck (20 MS/s, then alterparam and reset, 5 MS/s); a run keeps
+  its mismatch sample across the two, so the ratio is one circuit's. 4.3 minutes at tt, ratio
+  3.972 (`signoff sim ... tail --corner tt`).
