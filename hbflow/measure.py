@@ -14,7 +14,8 @@ Definitions (the architecture, section Benches):
 - Start-up: from t = 0 (the start of the supply ramp) until the per-period mean of the tail
   current stays within 1% of its settled value (the mean of the last 10 periods before the steps).
 - Overshoot: 100 * (peak - final) / (final - initial) of the per-period tail current after a
-  Vref step; a step whose tail moves by less than half the expected 5% is refused (R3).
+  Vref step; a step whose tail moves by less than half the expected 5% is refused (R3), and one
+  that moves by more than twice 5% is refused as a tail that had not settled before the step.
 """
 
 import os
@@ -97,7 +98,8 @@ def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
 
     times: each period's end. initial: the mean of the last settle_periods before the step;
     final: the mean of the last settle_periods of the record; peak: the extreme after the step in
-    the direction of the step. A step under half of expected_pct of the initial value is refused."""
+    the direction of the step. A step under half of expected_pct of the initial value is refused
+    (R3), and so is one over twice expected_pct: the tail was still moving before the step."""
     times, means = np.asarray(times), np.asarray(means)
     before = means[times <= t_step][-settle_periods:]
     after = means[times > t_step]
@@ -108,6 +110,9 @@ def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
     if abs(step) < 0.5 * expected_pct / 100 * abs(initial):
         raise MeasureError(f"the tail moved by {100 * step / initial:.3g}% for an expected {expected_pct:g}% step: "
                            "too small to measure an overshoot (R3)")
+    if abs(step) > 2 * expected_pct / 100 * abs(initial):
+        raise MeasureError(f"the tail moved by {100 * step / initial:.3g}% for an expected {expected_pct:g}% step: "
+                           "it had not settled before the step, so no overshoot of that step can be read")
     peak = float(np.max(after) if step > 0 else np.min(after))
     return 100.0 * (peak - final) / step, 100.0 * step / initial
 
@@ -165,7 +170,13 @@ def settle(folder):
     high = float(np.median(p2[p2 > 0.5 * np.max(p2)]))  # its settled high level, not an edge's overshoot
     p2_up, p2_down = crossings(t, p2, 0.5 * high, True), crossings(t, p2, 0.95 * high, False)
     # A normal amplify pulse: P2's rise to the start of its fall, in the ten cycles before the first hold.
-    normal = [next(down for down in p2_down if down > up) - up for up in p2_up if holds[0][0] - 10 * period < up < holds[0][0] - period]
+    # The fall is the last 95% crossing before P2's next rise: at loose tolerances P2 rings through
+    # 95% just after its rise, and that dip does not end the phase.
+    normal = []
+    for up, following in zip(p2_up, list(p2_up[1:]) + [t[-1]]):
+        downs = p2_down[(p2_down > up) & (p2_down < following)]
+        if holds[0][0] - 10 * period < up < holds[0][0] - period and len(downs):
+            normal.append(float(downs[-1]) - up)
     if len(normal) < 5:
         raise MeasureError("too few normal amplify phases before the first step")
     length = float(np.median(normal))

@@ -39,6 +39,14 @@ def test_a_factor_of_two_in_tau_is_caught(cases):
     assert base < 0.1 < double
 
 
+def test_a_ringing_p2_does_not_end_the_phase(cases):
+    # P2 dips under 95% just after each rise (the simulator at loose tolerances): the normal
+    # amplify phase still runs to P2's fall, so the figure equals that of the clean record.
+    folder, expected = cases
+    got = measure.settle(folder / "settle_p2_ring")
+    assert got["error_pct"] == pytest.approx(expected["settle_p2_ring"]["error_rise_pct"], rel=0.02)
+
+
 def test_rising_and_falling_steps(cases):
     folder, expected = cases
     for case in ("settle_slow_rise", "settle_slow_fall"):
@@ -116,6 +124,14 @@ def test_vref_step_too_small_is_refused(cases):
     with pytest.raises(measure.MeasureError, match="too small"):
         measure.vrefstep(folder / "vref_small")
     done = run_post("vrefstep", folder / "vref_small")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_vref_step_on_an_unsettled_tail_is_refused(cases):
+    folder, _ = cases
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.vrefstep(folder / "vref_unsettled")
+    done = run_post("vrefstep", folder / "vref_unsettled")
     assert done.returncode != 0 and done.stdout == ""
 
 

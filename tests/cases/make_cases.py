@@ -27,12 +27,14 @@ def _clock(t, period, shift=0.0):
     return rise - fall
 
 
-def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6):
+def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6,
+                p2_ring=False):
     """A settle record: CLKB free-running, CLK held low for 21 phases after each of two sampled steps.
 
     In each held amplify phase Vod = Vfinal * (1 - exp(-(t - t2) / tau)) from the P2 rise t2, so the
     settling error at the end of a normal amplify pulse of length L is 100 * exp(-L / tau) percent.
-    Returns the expected figures."""
+    With p2_ring, P2 dips to 93% of VDD for about 1 ns just after each rise, as the simulator's P2
+    rings at loose tolerances; the phase still ends at P2's fall. Returns the expected figures."""
     period = 1 / fclk
     total = settle_periods + 23
     t = np.linspace(0, total * period, total * POINTS_PER_PERIOD + 1)
@@ -49,7 +51,10 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
         start, stop = (n + 0.5) * period + gap, (n + 1) * period
         if any(abs((n + 0.5) * period - h) < 1e-15 for h in holds):
             stop = (n + 11) * period
-        p2 = np.maximum(p2, VDD * (np.clip((t - start) / 0.2e-9, 0, 1) - np.clip((t - stop) / 0.2e-9, 0, 1)))
+        pulse = VDD * (np.clip((t - start) / 0.2e-9, 0, 1) - np.clip((t - stop) / 0.2e-9, 0, 1))
+        if p2_ring:
+            pulse -= 0.07 * VDD * np.clip(1 - np.abs(t - start - 1e-9) / 0.5e-9, 0, 1)
+        p2 = np.maximum(p2, pulse)
     # From Vod's start (P2 at 50%, 0.1 ns after its ramp starts) to the start of P2's fall (95%,
     # 0.01 ns after its ramp starts): the settling time that a normal amplify phase gives.
     length = period / 2 - gap - 0.09e-9
@@ -134,10 +139,12 @@ def make(folder):
         "settle_slow_rise": {"tau_rise": 4e-9, "tau_fall": 2e-9},
         "settle_slow_fall": {"tau_rise": 2e-9, "tau_fall": 4e-9},
         "settle_tail_unsettled": {"tail_tau": 1e-6},            # 1% needs 4.6 us; the record has 3 us
+        "settle_p2_ring": {"tau_rise": 3e-9, "tau_fall": 3e-9, "p2_ring": True},  # P2 dips under 95% after its rise
     }.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)
-    for name, keywords in {"vref_5pct": {}, "vref_small": {"step_pct": 1.0}}.items():
+    # vref_unsettled: a tail step of 26%, as when the tail is still starting up at the Vref step.
+    for name, keywords in {"vref_5pct": {}, "vref_small": {"step_pct": 1.0}, "vref_unsettled": {"step_pct": 26.0}}.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = vrefstep_case(folder / name / "vrefstep.raw", **keywords)
     for name, keywords in {"tail_ratio": {}, "tail_same_clock": {"slow": 20e6}}.items():

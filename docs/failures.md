@@ -89,6 +89,30 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - Fix: the threshold is 95% of P2's settled high level (the median of its high samples):
   error_pct = 0.012 on the same raw file.
 
+### settle: 92-97% settling error at 5 MS/s, again the measurement's
+- What: the first whole signoff run printed error_pct = 96.0 at tt, 5 MS/s (92-97% at four of
+  the five corners) while the held outputs sat at +-0.3996 V and had settled within the
+  amplify phase (read from the run's settle.raw).
+- Cause: the normal amplify phase's length is taken from the ten cycles before the first step;
+  at 5 MS/s these lie before 21 us, where the deck still runs at reltol 2e-3 and P2 rings
+  through 95% of its level just after each rise. The first 95% crossing after the rise was
+  taken as the phase's end, so the length came out under a nanosecond.
+- Fix: the phase ends at the last 95% crossing before P2's next rise. The same five raw files
+  then give 0.005-0.022%; 20 MS/s figures unchanged (0.0120% at tt). A test case with a P2 that
+  dips under 95% after its rise (make_cases, settle_p2_ring) fails on the old measurement and
+  passes on the new.
+
+### vrefstep: an overshoot read on a tail still starting up
+- What: the first whole signoff run printed tail_overshoot = 5.19% and 1.14% at ss_cold, 5 and
+  20 MS/s, and passed the row, with step_pct = 26.3% and 10.5% for a 5% Vref step.
+- Cause: the bench steps Vref at 20 us, the start-up limit; at ss_cold the stage's start-up
+  takes longer (row startup), so the "initial" tail was still rising and the figure was not
+  the overshoot of a 5% step.
+- Fix: the measurement refuses a tail step over twice the expected 5%, as it refuses one under
+  half (R3): no overshoot at ss_cold until the start-up is met there; the row stands in
+  signoff/pending. The other eight runs are unchanged (step 4.95-5.68%). Test case
+  vref_unsettled (a 26% tail step) fails on the old measurement and is refused by the new.
+
 ### loop: beta read 0.347 instead of 0.45
 - What: the loop bench printed beta = 0.347 at tt, 20 MS/s, where Cs = Cf = 0.5 pF and 0.1 pF of
   input capacitance give 0.45.
@@ -112,8 +136,8 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - What: the first settle run (gear, reltol 1e-4 throughout, 1 ns step limit) needed 90 s for
   2 us of a 25 us record; a whole run had not finished after 14 minutes.
 - Cause: about 350 devices evaluated at some 450 time points a clock period.
-- Fix: trapezoidal integration with reltol 1e-3 through the start-up (the tail figures need
-  0.1%), reltol 1e-4 and vntol 0.1 uV from a microsecond before the steps, and a step limit of a
+- Fix: trapezoidal integration with reltol 2e-3 through the start-up (the tail figures need
+  0.5%), reltol 1e-4 and vntol 0.1 uV from a microsecond before the steps, and a step limit of a
   tenth of a period (a limit of T/10 took fewer points than none or T/50).
 
 ### tail: over 20 minutes a corner
