@@ -44,9 +44,14 @@ def _printed(folder, figure):
                         try:
                             value = float(parts[1])
                         except ValueError:
-                            pass
+                            sys.exit(f"error: {path}: cannot read a number in {line!r}")
         found[run.name.replace("_fclk_", " fclk=")] = value
     return found
+
+
+def _limit(entry):
+    bounds = ([f">= {entry['min']:g}"] if "min" in entry else []) + ([f"<= {entry['max']:g}"] if "max" in entry else [])
+    return " ".join(bounds)
 
 
 def _margin(row, value):
@@ -61,6 +66,9 @@ def table(folder, config="signoff/housebias.toml"):
         for record in csv.DictReader(stream):
             values.setdefault(record["row"], []).append(record)
     report = json.loads((folder / "report.json").read_text())
+    # The netlist kind of the whole run, for rows that signoff left without values.csv records.
+    kinds = {record["netlist"] for records in values.values() for record in records}
+    run_source = kinds.pop() if len(kinds) == 1 else "not recorded"
     stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
     lines = [f"From `signoff run signoff/housebias.toml` of {stamp:%Y-%m-%d %H:%M} UTC, verdict "
              f"{report.get('verdict', 'unknown')}; source: schematic (transistor netlists with the kit's SKY130 "
@@ -70,8 +78,9 @@ def table(folder, config="signoff/housebias.toml"):
              "", "| row | figure | limit | worst | unit | run | tt | source | status |", "|---|---|---|---|---|---|---|---|---|"]
     for row in _entries(config):
         name = row["name"]
-        limit = " ".join(part for part in (f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else "") if part) or "reported"
+        limit = _limit(row) or "reported"
         found = values.get(name, [])
+        printed = _printed(folder, row["figure"]) if not found and "." in row["figure"] else {}
         if found:
             worst = min(found, key=lambda record: _margin(row, float(record["value"])))
             value, where, source = f"{float(worst['value']):.4g}", f"{row['figure'].split('.')[0]} at {worst['where']}", worst["netlist"]
@@ -81,12 +90,11 @@ def table(folder, config="signoff/housebias.toml"):
             if len(found) > 1:
                 where += f" (worst of {len(found)})"
         else:
-            printed = _printed(folder, row["figure"]) if "." in row["figure"] else {}
             got = {where: value for where, value in printed.items() if value is not None}
             lost = [where for where, value in printed.items() if value is None]
             if got and lost:
                 where, number = min(got.items(), key=lambda item: _margin(row, item[1]))
-                value, source = f"{number:.4g}", "schematic"
+                value, source = f"{number:.4g}", run_source
                 where = f"{row['figure'].split('.')[0]} at {where} (worst of {len(got)} printed; none at {', '.join(lost)})"
                 status = "open: no value at " + ", ".join(lost)
                 if _margin(row, number) < 0:
@@ -95,9 +103,8 @@ def table(folder, config="signoff/housebias.toml"):
                 value, where, source, status = "none", "no value (see signoff/pending)", "", "not measured"
         typical = [(record["where"], float(record["value"])) for record in found
                    if record["where"].split(" ")[0] == "tt" and "sample" not in record["where"]]
-        if not found and "." in row["figure"]:
-            typical = [(where, number) for where, number in _printed(folder, row["figure"]).items()
-                       if where.split(" ")[0] == "tt" and number is not None]
+        if not found:
+            typical = [(where, number) for where, number in printed.items() if where.split(" ")[0] == "tt" and number is not None]
         typical = ", ".join(f"{number:.4g}" + (f" at {float(where.split('fclk=')[1]) / 1e6:g} MS/s" if "fclk=" in where and len(typical) > 1 else "")
                             for where, number in sorted(typical, key=lambda item: item[0])) or "none"
         stretch = " (stretch)" if row.get("stretch") else ""
@@ -105,13 +112,13 @@ def table(folder, config="signoff/housebias.toml"):
     figures = report.get("figures", {})
     for goal in _entries(config, "goal"):
         name = goal["figure"]
-        limit = " ".join(part for part in (f">= {goal['min']:g}" if "min" in goal else "", f"<= {goal['max']:g}" if "max" in goal else "") if part)
+        limit = _limit(goal)
         value = figures.get(name)
         if value is None:
             lines.append(f"| goal {name} | {name} | {limit} | none | | no value in the run's report | | | not measured |")
             continue
         status = "met" if _margin(goal, float(value)) >= 0 else "missed"
-        lines.append(f"| goal {name} | {name} | {limit} | {float(value):.4g} | % | formula over the tail_20M_* rows | | schematic | {status} |")
+        lines.append(f"| goal {name} | {name} | {limit} | {float(value):.4g} | {goal.get('unit', '')} | the goal's formula over this run's rows | | {run_source} | {status} |")
     return "\n".join(lines)
 
 

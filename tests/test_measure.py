@@ -119,20 +119,20 @@ def test_vref_step_overshoot(cases):
     assert step == pytest.approx(5.0, rel=0.02)
 
 
-def test_vref_step_too_small_is_refused(cases):
-    folder, _ = cases
-    with pytest.raises(measure.MeasureError, match="too small"):
-        measure.vrefstep(folder / "vref_small")
-    done = run_post("vrefstep", folder / "vref_small")
+def refused(folder, message):
+    """The vrefstep figure of this case is refused with message, and its post prints nothing and fails."""
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.vrefstep(folder)
+    done = run_post("vrefstep", folder)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_vref_step_too_small_is_refused(cases):
+    refused(cases[0] / "vref_small", "too small")
 
 
 def test_vref_step_on_an_unsettled_tail_is_refused(cases):
-    folder, _ = cases
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.vrefstep(folder / "vref_unsettled")
-    done = run_post("vrefstep", folder / "vref_unsettled")
-    assert done.returncode != 0 and done.stdout == ""
+    refused(cases[0] / "vref_unsettled", "not settled")
 
 
 def test_reader_takes_real_ngspice_output(tmp_path):

@@ -73,7 +73,7 @@ The column tt gives the row's value at the typical corner, at each speed where t
 | settle_20M_typical | settle.error_pct | <= 0.1 | 0.01201 | % | settle at tt fclk=20000000.0 | 0.01201 | schematic | met |
 | settle_5M_typical | settle.error_pct | <= 0.1 | 0.01225 | % | settle at tt fclk=5000000.0 | 0.01225 | schematic | met |
 | ref_startup | scref_loop.startup_us | <= 20 | 21.35 | us | scref_loop at ss_cold fclk=20000000.0 (worst of 10) | 11.9 at 20 MS/s, 12.2 at 5 MS/s | schematic | missed |
-| goal tail_spread_20M_pct | tail_spread_20M_pct | <= 35 | 25.6 | % | formula over the tail_20M_* rows | | schematic | met |
+| goal tail_spread_20M_pct | tail_spread_20M_pct | <= 35 | 25.6 |  | the goal's formula over this run's rows | | schematic | met |
 <!-- results: end -->
 
 The whole signoff run behind this table took 25 min 37 s of wall-clock time with `-j 8` on this
