@@ -8,8 +8,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := settle tail vrefstep loop scref_loop bsw ota nov
 JOBS    ?= $(shell nproc)
+DRAWN   := hb_ota hb_cmfb hb_cbias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all typical test pytest signoff clean
+.SECONDEXPANSION:
+.PHONY: all typical test pytest signoff clean layout layout-png
 
 all: typical
 
@@ -25,6 +29,18 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+
+# Each script runs in a folder of its own, where it leaves its subcells, and writes NAME.gds there.
+build/layout/%.gds: layout/$$(notdir $$*).tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(notdir $*).tcl < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -n 20 $(dir $@)magic.log; exit 1; }
+
+# The layout pictures of doc/ are generated: make layout-png, then commit them.
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_KLAYOUT) layout/snapshot.py build/layout/$$cell/$$cell.gds doc/layout_$$cell.png $(PDK_ROOT) || exit 1; done
 
 clean:
 	rm -rf build spec

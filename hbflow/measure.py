@@ -10,7 +10,8 @@ Definitions (the architecture, section Benches):
 - Settling error: |Vod(t_end) - Vod(t_hold)| / |Vod(t_hold)|, with t_end where the amplify phase
   would have ended (the held phase's P2 rise plus the length of a normal P2 pulse, taken from the
   normal cycles) and t_hold the end of the held amplify phase (20 normal phases later). The phase
-  ends are taken where P2 starts to fall (95% of its level), before the switches move charge.
+  ends are where P2 falls through 95% of its level; both ends are read EDGE_GUARD before that,
+  clear of the clock edge, because the phase-2 switches start to move charge as P2 falls.
 - Start-up: from t = 0 (the start of the supply ramp) until the per-period mean of the tail
   current stays within 1% of its settled value (the mean of the last 10 periods before the steps).
 - Overshoot: 100 * (peak - final) / (final - initial) of the per-period tail current after a
@@ -25,6 +26,9 @@ from pathlib import Path
 import numpy as np
 
 from . import raw
+
+
+EDGE_GUARD = 1e-9  # s before P2's fall at which Vod is read: past the edge's 0.2-0.3 ns and its first ringing
 
 
 class MeasureError(ValueError):
@@ -186,8 +190,8 @@ def settle(folder):
         down = max(down for down in p2_down if down < rise + period / 2)
         if down - up < 10 * length:
             raise MeasureError("a held amplify phase is not longer than ten normal ones")
-        errors.append(settling_error_pct(t, vod, up + length, down))
-        held.append(float(value_at(t, vod, down)))
+        errors.append(settling_error_pct(t, vod, up + length - EDGE_GUARD, down - EDGE_GUARD))
+        held.append(float(value_at(t, vod, down - EDGE_GUARD)))
         inputs.append(float(value_at(t, vid, fall)))
     if inputs[0] * inputs[1] >= 0 or min(map(abs, inputs)) < 0.05:
         raise MeasureError(f"the two steps sample {inputs} V: expected one positive and one negative input")

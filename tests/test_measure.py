@@ -47,6 +47,15 @@ def test_a_ringing_p2_does_not_end_the_phase(cases):
     assert got["error_pct"] == pytest.approx(expected["settle_p2_ring"]["error_rise_pct"], rel=0.02)
 
 
+def test_a_kick_at_the_end_of_the_hold_is_not_read(cases):
+    # The phase-2 switches' turn-off moves Vod by 0.05% as P2 falls at the end of the hold: the
+    # figure read clear of that edge is the exponential's own, as without the kick.
+    folder, expected = cases
+    got = measure.settle(folder / "settle_hold_kick")
+    assert got["error_pct"] == pytest.approx(expected["settle_hold_kick"]["error_rise_pct"], rel=0.02)
+    assert got["error_pct"] == pytest.approx(measure.settle(folder / "settle_tau_x2")["error_pct"], rel=1e-3)
+
+
 def test_rising_and_falling_steps(cases):
     folder, expected = cases
     for case in ("settle_slow_rise", "settle_slow_fall"):

@@ -27,14 +27,20 @@ def _clock(t, period, shift=0.0):
     return rise - fall
 
 
+EDGE_GUARD = 1e-9  # the reading point before P2's fall, as in hbflow.measure (typed in: the case is its own check)
+
+
 def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6,
-                p2_ring=False):
+                p2_ring=False, kick=0.0):
     """A settle record: CLKB free-running, CLK held low for 21 phases after each of two sampled steps.
 
     In each held amplify phase Vod = Vfinal * (1 - exp(-(t - t2) / tau)) from the P2 rise t2, so the
     settling error at the end of a normal amplify pulse of length L is 100 * exp(-L / tau) percent.
     With p2_ring, P2 dips to 93% of VDD for about 1 ns just after each rise, as the simulator's P2
-    rings at loose tolerances; the phase still ends at P2's fall. Returns the expected figures."""
+    rings at loose tolerances; the phase still ends at P2's fall. With kick (V), Vod jumps by kick
+    at the end of each held phase, rising linearly from 0.3 ns before P2's fall starts to its end,
+    as the phase-2 switches' turn-off moves charge while their gates start to fall; the error read
+    clear of that edge is the exponential's own. Returns the expected figures."""
     period = 1 / fclk
     total = settle_periods + 23
     t = np.linspace(0, total * period, total * POINTS_PER_PERIOD + 1)
@@ -56,8 +62,8 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
             pulse -= 0.07 * VDD * np.clip(1 - np.abs(t - start - 1e-9) / 0.5e-9, 0, 1)
         p2 = np.maximum(p2, pulse)
     # From Vod's start (P2 at 50%, 0.1 ns after its ramp starts) to the start of P2's fall (95%,
-    # 0.01 ns after its ramp starts): the settling time that a normal amplify phase gives.
-    length = period / 2 - gap - 0.09e-9
+    # 0.01 ns after its ramp starts), less the guard before that edge: the settling time read.
+    length = period / 2 - gap - 0.09e-9 - EDGE_GUARD
     vcm = VDD / 2
     sign = np.zeros_like(t)
     sign[(t >= holds[0] - 0.75 * period) & (t < holds[0] + 5 * period)] = 1  # sampled by the first step
@@ -68,6 +74,8 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
         t2 = start + gap + 0.1e-9
         inside = (t >= t2) & (t < start + 10.75 * period)  # held until the reset a quarter period later
         vod[inside] = direction * 2 * vid * (1 - np.exp(-(t[inside] - t2) / tau))
+        fall = start + 10.5 * period  # P2's fall at the end of the held phase
+        vod[inside] += kick * np.clip((t[inside] - fall + 0.3e-9) / 0.5e-9, 0, 1)
     # Tail: rises as 1 - exp(-t/tail_tau) from 0, with a small ripple at 2 fclk.
     tail = itail * (1 - np.exp(-t / tail_tau)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * t))
     supply = np.full_like(t, VDD)
@@ -140,6 +148,7 @@ def make(folder):
         "settle_slow_fall": {"tau_rise": 2e-9, "tau_fall": 4e-9},
         "settle_tail_unsettled": {"tail_tau": 1e-6},            # 1% needs 4.6 us; the record has 3 us
         "settle_p2_ring": {"tau_rise": 3e-9, "tau_fall": 3e-9, "p2_ring": True},  # P2 dips under 95% after its rise
+        "settle_hold_kick": {"tau_rise": 3e-9, "tau_fall": 3e-9, "kick": 2e-4},  # 0.05% of Vod at the hold's end
     }.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)
