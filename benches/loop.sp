@@ -25,8 +25,11 @@ loop: Housebias differential loop gain in the amplify phase, switches held (the 
 .include design/hb_switches.spice
 
 * ---- supplies and references
+* VCM from the ADC's buffer (200 ohm) with 10 pF of decoupling, as in the settle bench.
 Vdd vdd 0 {vdds}
-Vvcm vcm 0 {vdds/2}
+Vvcm vcms 0 {vdds/2}
+Rvcm vcms vcm 200
+Cvcm vcm 0 10p
 Vref vref 0 0.5
 Vsst vsst 0 0
 
@@ -66,6 +69,17 @@ xcmfb outp outn vcm vbpl vcmfb p1 p1b p2 p2b vdd 0 hb_cmfb
 xsw vcm vcm sp sn outp outn vcm vcmi p1 p1b p1e p1eb p2 p2b vdd 0 hb_switches
 Clp outp 0 0.5p
 Cln outn 0 0.5p
+* ---- wire estimates as in the top
+CWSP sp 0 5f
+CWSN sn 0 5f
+CWOUTP outp 0 15f
+CWOUTN outn 0 15f
+CWVCMFB vcmfb 0 8f
+CWVBT vbt 0 10f
+CWVBN vbn 0 10f
+CWVBP vbp 0 10f
+CWVBPL vbpl 0 10f
+CWVCMI vcmi 0 10f
 * ---- DC-only elements (design review R4)
 Bfp efp 0 v=v(vcmi)+v(outp)-v(vcm)
 Lfp efp sp 1G
@@ -88,6 +102,10 @@ Lg6n eg6n xsw.xs6n.g 1G
 * The temperature of the run, for kT/C, and the clock frequency, for the control block.
 Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
+
+* The extracted core's operating point needs a start near the outputs' level: without it the
+* Newton solve fails and the fallback transient stops short of DC (Vocm 0.28-0.88 V low).
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(oa)={vdd/2} v(ob)={vdd/2}
 
 .control
 * Reference transient: 20 us covers its start-up; IREF is the mean over the last 10 periods.

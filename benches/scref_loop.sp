@@ -2,22 +2,25 @@ scref_loop: hb_scref alone - reference loop gain (AC) and start-up, current, rip
 .param vdd=1.8 fclk=20e6
 .param spd={fclk > 10e6 ? vdd : 0}
 .param tper={1/fclk}
-.param tstop={fclk > 10e6 ? 25u : 30u}
+.param tstop=33u
 .include design/hb_scref.spice
+.include design/hb_nov.spice
+.include design/hb_cbias.spice
+.include benches/clock_buffer.spice
 
-* ---------------------------------------------------------------------------------------------
-* Copy 1 (xtr): transient. Supply ramp 0 -> vdd in 1 us, ideal non-overlapping phases of CLKB
-* (1 ns gap, 0.2 ns edges, VSS..VDD), IREF into a 0.7 V source (hb_cbias's diode level).
-* ---------------------------------------------------------------------------------------------
+* start-up copy: supply ramp, CLKB through a clock buffer and hb_nov, IREF into hb_cbias
 Vddt vddt 0 pwl(0 0 1u {vdd})
-Vreft vreft 0 dc 0.5
-Vspdt spdt 0 dc {spd}
-Vp1t p1t 0 pulse(0 {vdd} 0.5n 0.2n 0.2n {0.5*tper-1.4n} {tper})
-Vp2t p2t 0 pulse(0 {vdd} {0.5*tper+0.5n} 0.2n 0.2n {0.5*tper-1.4n} {tper})
-Vp1bt p1bt 0 pulse({vdd} 0 0.5n 0.2n 0.2n {0.5*tper-1.4n} {tper})
-Vp2bt p2bt 0 pulse({vdd} 0 {0.5*tper+0.5n} 0.2n 0.2n {0.5*tper-1.4n} {tper})
-Vlt ireft 0 dc 0.7
+Vreft vrefs 0 pwl(0 0 1u 0.5)
+Rreft vrefs vreft 10k
+Creft vreft 0 2p
+Vspdt spdt 0 pwl(0 0 1u {spd})
+Vckt ckt 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tper-0.2n} {tper})
+xbuft ckt clkbt vddt 0 bench_clock_buffer
+Cclkbt clkbt 0 20f
+xnovt clkbt p1t p1bt p1et p1ebt p2t p2bt vddt 0 hb_nov
 xtr vreft p1t p1bt p2t p2bt spdt ireft vddt 0 hb_scref
+Vlt ireft irefb 0
+xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 
 * ---------------------------------------------------------------------------------------------
 * Copy 2 (xac): loop gain. The SC loop has no DC state, so the arms are held in one phase

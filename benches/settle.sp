@@ -1,65 +1,148 @@
-settle: Housebias step settling, start-up, tail current and power (the architecture, section Benches)
-* Supply ramp 0 -> vdd in 1 us with both clocks running and the input at VCM until the tail has
-* settled; then a cycle sampling +0.2 V differential whose amplify phase is held (CLK low) for 20
-* more normal phases while CLKB runs; reset; the same with -0.2 V. The post (hbflow.measure settle)
-* reads settle.raw and prints error_pct, gain_error_pct, offset_mv, itail_ua, startup_us,
-* ripple_pct, power_mw and ivcm_ua.
+settle: step settling, start-up, tail current and power of the stage
 .param vdd=1.8 fclk=20e6
 .param tper={1/fclk}
-* Whole periods before the first step cycle: 22 us at either speed (440 or 110 periods), so that
-* a start-up of up to 21.5 us (the limit is 20 us) still leaves 10 settled periods to average; a
-* longer one prints no start-up figure. The .control block below tightens the tolerances at
-* 21 us, a microsecond before the step cycle: change both together.
-.param tpre=22u
-.param npre={floor(tpre*fclk+0.5)}
 .param tedge=0.1n
 .param vid=0.2
-.param tstep={npre*tper}
-.param tstop={(npre+22)*tper+tper/4}
+
+* The steps start once the tail current has settled (see the control block), and by 30 us (1.5
+* times the start-up limit) plus ten periods at the latest, so a start-up that misses still prints.
+.param tlast={30u+11*tper}
+.param tstop={tlast+25*tper}
 
 .include design/hb_switches.spice
 .include design/housebias.spice
+.include benches/clock_buffer.spice
 
-* Supplies ramp together; VDDA and VSST are their own sources so that their currents are apart.
+* supplies
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddc vddc 0 pwl(0 0 1u {vdd})
 Vsst vsst 0 0
-Vvcm vcm 0 pwl(0 0 1u {vdd/2})
-Vref vref 0 pwl(0 0 1u 0.5)
 Vspd spd 0 pwl(0 0 1u {fclk > 10e6 ? vdd : 0})
 
-* Clocks: a unit clock, high in the first half of each period (phase 1), scaled by the ramping
-* supply. CLKB runs throughout; CLK is gated low (en = 0) from a quarter period after each held
-* phase starts until a quarter period before it ends, i.e. only while the unit clock is low.
-Vck cku 0 pulse(0 1 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Ven en 0 pwl(0 1 {(npre+0.75)*tper} 1 {(npre+0.75)*tper+tedge} 0 {(npre+10.75)*tper} 0 {(npre+10.75)*tper+tedge} 1
-+ {(npre+11.75)*tper} 1 {(npre+11.75)*tper+tedge} 0 {(npre+21.75)*tper} 0 {(npre+21.75)*tper+tedge} 1)
-Bclkb clkb 0 v=v(cku)*v(vdd)
-Bclk clk 0 v=v(cku)*v(en)*v(vdd)
+* common mode and reference
+* VCM comes from the ADC's buffer (200 ohm) with 10 pF of decoupling at the pin; VREF from a
+* 10 kohm tap with 2 pF.
+Vvcm vcms 0 pwl(0 0 1u {vdd/2})
+Rvcm vcms vcm 200
+Cvcm vcm 0 10p
+Vref vrefs 0 pwl(0 0 1u 0.5)
+Rref vrefs vref 10k
+Cref vref 0 2p
 
-* Input: VCM, then +vid differential from the amplify phase before the first step cycle, then
-* -vid from inside the first hold, so that the second step cycle samples it.
-Vip inp vcm pwl(0 0 {tstep-tper/4} 0 {tstep-tper/4+1n} {vid/2} {tstep+5*tper} {vid/2} {tstep+5*tper+1n} {-vid/2})
-Vin inn vcm pwl(0 0 {tstep-tper/4} 0 {tstep-tper/4+1n} {-vid/2} {tstep+5*tper} {-vid/2} {tstep+5*tper+1n} {vid/2})
+* clocks
+* Logic-level sources through the ADC's clock buffers, each on 20 fF of route. CLK is gated low
+* (en = 0) for 20 phases after each step cycle's sampling phase, while CLKB runs on.
+Vck cku 0 pulse(0 1 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Ven en 0 dc 1
+Bclkb clkbl 0 v=v(cku)*v(vddc)
+Bclk clkl 0 v=v(cku)*v(en)*v(vddc)
+xbufb clkbl clkb vddc 0 bench_clock_buffer
+xbuf clkl clk vddc 0 bench_clock_buffer
+Cclkb clkb 0 20f
+Cclk clk 0 20f
+
+* input
+* The driving stage's 200 ohm a side; the steps are set from the control block.
+Vip inps vcms dc 0
+Vin inns vcms dc 0
+Rip inps inp 200
+Rin inns inn 200
 
 xdut inp inn outp outn vcm vref clk clkb spd vdda vsst vdd 0 housebias
-* Next-stage load, 0.5 pF a side.
+
+* next-stage load
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-* P2 of the CLK phase generator, buffered out of the hierarchy for the post.
+
 Ep2 p2 0 xdut.p2 0 1
 
-* Tolerances: reltol = 2e-3 from the ramp through start-up (the tail figures need 0.5%), then
-* reltol = 1e-4 and vntol = 0.1 uV from 21 us on, where the settling error is read to 0.01% of
-* 0.4 V. (A whole run at 1e-4 takes several times longer for the same step figures.)
-.options reltol=2e-3 vntol=1e-6 abstol=1e-12
-.save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm)
+* tolerances
+* Gear integration with a tight charge tolerance: the per-period tail current and start-up then
+* move by under 0.1% and one period when tightened further (make tolerance), where trapezoidal
+* integration at reltol 2e-3 read the current 0.35% high, its ringing at the clock edges rectified
+* by the weak-inversion devices. The step cycles run at reltol 1e-4, since the settling error is
+* read to 0.001% of 0.4 V.
+.param tolrel=3e-3 tolchg=3e-15
+.csparam tolrel={tolrel}
+.csparam tolchg={tolchg}
+.options method=gear vntol=1e-6 abstol=1e-12 klu
+.csparam tper={tper}
+.csparam tlast={tlast}
+.csparam chunk={max(0.5u,5*tper)}
+.csparam vid={vid}
+.csparam vddv={vdd}
+.save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm) v(xdut.xref.d)
 .tran 0.1n {tstop} 0 {tper/10}
 
 .control
-stop when time = 21u
+option reltol=$&tolrel chgtol=$&tolchg
+* start-up, until the reference's start-up has released and the tail current's means over its last
+* three chunks of at least 0.5 us and five periods lie within 0.1% of each other
+let tcheck = 4e-6
+stop when time = $&tcheck
 run
-option reltol=1e-4 vntol=1e-7
+while tcheck lt tlast
+  let points = length(time)
+  let tnow = time[points - 1]
+  let ta = tnow - 3*chunk
+  let tb = tnow - 2*chunk
+  let tc = tnow - chunk
+  meas tran mean1 avg i(vsst) from=$&ta to=$&tb > /dev/null
+  meas tran mean2 avg i(vsst) from=$&tb to=$&tc > /dev/null
+  meas tran mean3 avg i(vsst) from=$&tc to=$&tnow > /dev/null
+  meas tran held find v(xdut.xref.d) at=$&tc > /dev/null
+  let means = vector(3)
+  let means[0] = mean1
+  let means[1] = mean2
+  let means[2] = mean3
+  let spread = vecmax(means) - vecmin(means)
+  if held lt vddv/2 and spread lt 1e-3*abs(mean3)
+    break
+  end
+  let tcheck = tcheck + chunk
+  stop when time = $&tcheck
+  resume
+end
+
+* step cycles, from the next whole period but one
+let tstep = (floor(tcheck/tper) + 2)*tper
+let events = vector(7)
+let events[0] = tstep - 0.3*tper
+let events[1] = tstep - 0.25*tper
+let events[2] = tstep + 0.75*tper
+let events[3] = tstep + 5*tper
+let events[4] = tstep + 10.75*tper
+let events[5] = tstep + 11.75*tper
+let events[6] = tstep + 21.75*tper
+let high = vid/2
+let low = -vid/2
+let k = 0
+while k lt 7
+  let tnext = events[k]
+  stop when time = $&tnext
+  resume
+  if k eq 0
+    option reltol=1e-4 vntol=1e-7
+  end
+  if k eq 1
+    alter vip dc = $&high
+    alter vin dc = $&low
+  end
+  if k eq 3
+    alter vip dc = $&low
+    alter vin dc = $&high
+  end
+  if k eq 2 or k eq 5
+    alter ven dc = 0
+  end
+  if k eq 4 or k eq 6
+    alter ven dc = 1
+  end
+  let k = k + 1
+end
+let tend = tstep + 22.25*tper
+stop when time = $&tend
 resume
 write settle.raw v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm)
 .endc

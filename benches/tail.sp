@@ -1,44 +1,105 @@
-tail: Housebias tail current at 20 MS/s over 5 MS/s (the architecture, section Benches)
-* One copy of the top in ordinary operation (both clocks running, the input at VCM) is run twice:
-* at 20 MS/s with SPD = 1, then, after alterparam and reset, at 5 MS/s with SPD = 0. A run keeps
-* its mismatch sample across alterparam and reset, so both currents are the same circuit's. (The
-* plan's two copies in one transient took over 20 minutes a corner: the 5 MS/s copy was computed
-* at every time point of the 20 MS/s one.) The post (hbflow.measure tail) takes each tail
-* current I(VSST) over whole periods of CLKB, checks that it has settled, and prints ratio,
-* itail20_ua and itail5_ua.
-* The row has no fclk of its own: this deck sets both speeds itself.
+tail: tail current at 20 MS/s over 5 MS/s
+* One copy of the stage is run at 20 MS/s (SPD high), then after alterparam and reset at 5 MS/s
+* (SPD low); a run keeps its mismatch sample across both, so the ratio is one circuit's. Two copies
+* in one transient took over 20 minutes a corner, the 5 MS/s copy being solved at every time point
+* of the 20 MS/s one. The row has no fclk of its own.
 .param vdd=1.8 fclk=20e6
 .param fsel=20e6
 .param tedge=0.1n
-.param tstop=24u
+
+* Each run ends once the tail current has settled (see the control block), and at 30 us (1.5
+* times the start-up limit) plus twenty periods at the latest, so a start-up that misses still prints.
+.param tlast={30u+21/fsel}
 
 .include design/hb_switches.spice
 .include design/housebias.spice
+.include benches/clock_buffer.spice
 
+* supplies
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddc vddc 0 pwl(0 0 1u {vdd})
 Vsst vsst 0 0
-Vvcm vcm 0 pwl(0 0 1u {vdd/2})
-Vref vref 0 pwl(0 0 1u 0.5)
 Vspd spd 0 pwl(0 0 1u {fsel > 10e6 ? vdd : 0})
-Vck cku 0 pulse(0 1 0 {tedge} {tedge} {0.5/fsel-tedge} {1/fsel})
-Bclkb clkb 0 v=v(cku)*v(vdd)
 
-xdut vcm vcm outp outn vcm vref clkb clkb spd vdda vsst vdd 0 housebias
+* common mode and reference, as in the settle bench
+Vvcm vcms 0 pwl(0 0 1u {vdd/2})
+Rvcm vcms vcm 200
+Cvcm vcm 0 10p
+Vref vrefs 0 pwl(0 0 1u 0.5)
+Rref vrefs vref 10k
+Cref vref 0 2p
+
+* clocks, CLK and CLKB from one buffer
+Vck cku 0 pulse(0 1 0 {tedge} {tedge} {0.5/fsel-tedge} {1/fsel})
+Bclk clkl 0 v=v(cku)*v(vddc)
+xbuf clkl clkb vddc 0 bench_clock_buffer
+Cclkb clkb 0 40f
+
+* input at VCM through the driving stage's 200 ohm a side
+Rip vcms inp 200
+Rin vcms inn 200
+
+xdut inp inn outp outn vcm vref clkb clkb spd vdda vsst vdd 0 housebias
+
+* next-stage load
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-* Tolerances as in the settle bench before its steps: tail figures are read to 0.5%.
-.options reltol=2e-3 vntol=1e-6 abstol=1e-12
-.save v(clkb) i(vsst)
-.tran 0.1n {tstop} 0 5n
+* tolerances, as in the settle bench
+.param tolrel=3e-3 tolchg=3e-15
+.csparam tolrel={tolrel}
+.csparam tolchg={tolchg}
+.options method=gear vntol=1e-6 abstol=1e-12 klu
+.csparam vddv={vdd}
+.save v(clkb) i(vsst) v(xdut.xref.d)
+.tran 0.1n {tlast} 0 5n
 
 .control
-run
-write tail20.raw v(clkb) i(vsst)
-alterparam fsel=5e6
-reset
-run
-write tail5.raw v(clkb) i(vsst)
+* each speed until the reference's start-up has released and the tail current's means over its last
+* three chunks of at least 0.5 us and five periods lie within 0.1% of each other
+foreach speed 20 5
+  if $speed eq 5
+    alterparam fsel=5e6
+    reset
+  end
+  let chunk = 0.5e-6
+  if $speed eq 5
+    let chunk = 1e-6
+  end
+  let tlast = 30e-6 + 21e-6/$speed
+  delete all
+  option reltol=$&tolrel chgtol=$&tolchg
+  let tcheck = 4e-6
+  stop when time = $&tcheck
+  run
+  while tcheck lt tlast
+    let points = length(time)
+    let tnow = time[points - 1]
+    let ta = tnow - 3*chunk
+    let tb = tnow - 2*chunk
+    let tc = tnow - chunk
+    meas tran mean1 avg i(vsst) from=$&ta to=$&tb > /dev/null
+    meas tran mean2 avg i(vsst) from=$&tb to=$&tc > /dev/null
+    meas tran mean3 avg i(vsst) from=$&tc to=$&tnow > /dev/null
+    meas tran held find v(xdut.xref.d) at=$&tc > /dev/null
+    let means = vector(3)
+    let means[0] = mean1
+    let means[1] = mean2
+    let means[2] = mean3
+    let spread = vecmax(means) - vecmin(means)
+    if held lt vddv/2 and spread lt 1e-3*abs(mean3)
+      break
+    end
+    let tcheck = tcheck + chunk
+    stop when time = $&tcheck
+    resume
+  end
+  if $speed eq 20
+    write tail20.raw v(clkb) i(vsst)
+  else
+    write tail5.raw v(clkb) i(vsst)
+  end
+end
 .endc
 .end

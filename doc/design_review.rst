@@ -1,23 +1,119 @@
-# Review table
+Design review
+=============
 
-Each finding of the design review of the plan (R1-R7), and each case of the second review of the
-plan that held for the plan, with the bench or test that shows it and its status now. (The second
-review asked for its cases in a file of their own; they stand here, in the project's one review
-table.) Figures are from the schematic (the transistor netlists with the kit's SKY130 models in
-ngspice) and name their run. "The signoff run" is `signoff run signoff/housebias.toml -j 8` of
-2026-12-24 06:51 UTC, whose table stands in the README; the bsw and ota figures are from
-`signoff sim signoff/housebias.toml bsw ota --samples 0 -j 8` of the same day, on the same
-netlists.
+Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
+review's case 1) and of the review of the first cut (F1-F7), with its failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. "The signoff run" is
+SIGNOFF_RUN; its figures stand in the README's results table, from the extracted layout for
+hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
-<!-- review: begin -->
-| finding | shown by | status now |
-|---|---|---|
-| R1: the reference loop had two integrators below its crossover | rows tail_overshoot and startup at both speeds and every corner (benches vrefstep, settle); design bench scref_loop, ref_pm_deg at both speeds (run by signoff for the project's row ref_startup) | Loop fixed as planned (C2 = 2 pF, slow two-stage Miller error amplifier, MR in weak inversion). ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.7 deg (ff_hot, 20 MS/s), crossover 58-148 kHz; tail_overshoot met at eight of ten runs, worst 3.13% (ff_cold, 20 MS/s; at most 20). Open: at ss_cold the stage is still starting up at the 20 us Vref step, so no overshoot is read there, and startup misses there (21.0 us at 20 MS/s, none within the window at 5 MS/s); both rows in signoff/pending |
-| R2: transmission gates are off near mid-supply at 1.62 V | settle_20M and settle_5M at ss_cold and ss_hot; phase_margin at ss_cold; design bench bsw (Ron over VCM +- 0.2 V, every corner) | Fixed: hb_bsw at the twelve sampling, summing-node, reset and phase-2 positions. settle_20M 0.0412% (ss_cold), 0.0085% (ss_hot); settle_5M 0.0092% (ss_cold), 0.0053% (ss_hot); phase_margin 85.6 deg (ss_cold, 20 MS/s); bsw Ron at most 156.8 ohm (ss_hot; at most 200 needed), 103.2 ohm at ss_cold (`signoff sim signoff/housebias.toml bsw ota --samples 0`) |
-| R3: I(VDDA) was taken as the tail current | vrefstep, tail and settle benches (every tail figure is I(VSST) over whole CLKB periods; pin VSST); hbflow tests test_vref_step_too_small_is_refused and test_vref_step_on_an_unsettled_tail_is_refused | Fixed: VSST is the tail source's own pin; vrefstep runs in ordinary clocking and printed a 4.94-5.68% tail step for the 5% Vref step at eight runs; a step under half of 5% is refused (test passes), and one over twice 5% (ss_cold, still starting up) is refused too |
-| R4: the loop bench had no DC operating point | loop bench at every corner and both speeds: DC-only elements from SP/SN to VCMI and from VCMFB to the CMFB's law, IREF from a transient copy of hb_scref; the run fails unless abs(Vocm - VCM) < 10 mV and abs(Vod) < 5 mV | Fixed: all ten loop runs printed their operating point within the bounds (Vocm - VCM from -0.86 to +1.19 mV, Vod under 1 nV) and pm_deg 85.2-86.3 deg |
-| R5: IC = 0.1 does not give gm/ID = 20, and its Cin broke beta | loop bench `beta`; the input pair's gm/ID printed by the design bench ota | Fixed: pair sized for gm/ID = 20 as simulated: 20.02 at tt (17.5-23.5 over the corners), Cin 92.3 fF at tt (budget 110 fF), beta 0.454 at tt, 20 MS/s (0.447-0.460 over the ten loop runs) |
-| R6: the filter's share of start-up and its attenuation move with res, cap and temperature | startup at ss_cold, 5 MS/s; reference ripple at ss_hot (scref_loop ripple_pct) | Filter retuned as planned (nominal tau 0.36 us at SPD = 1, 1.45 us at SPD = 0). Ripple of IREF at ss_hot 0.088% (5 MS/s), 0.029% (20 MS/s); highest 0.118% at ff_cold, 5 MS/s. Open: startup at ss_cold, 5 MS/s gives no figure within the settle bench's 21 us window (signoff/pending, row startup); the settle bench's own ripple_pct is the peak-to-peak of I(VSST) over ten periods, which includes the stage's switching currents, and was not split into the reference's share |
-| R7: a held CLKB collapses the bias | README pin table (CLKB the ungated sample clock, never stopped); later the datasheet and the power-down bench | README done. Datasheet, power-down and its clkstop bench not built yet (signoff/pending: datasheet, power_down) |
-| Second review, case 1: the start-up budget ignores the error amplifier's slewing | project row ref_startup (scref_loop.startup_us at most 20 us, both speeds, every corner); the start-up budget at both speeds and the VG slew requirement in hb_scref's description | At tt fixed by the design: the start-up releases when X is within 40-55 mV of VREF, not at a fixed current, so the amplifier does not slew (12.2 us at 5 MS/s, 11.9 us at 20 MS/s). Still open at ss_cold: 21.2 and 21.35 us, for another cause (the preset's slow slew of VG at SPD = 0, O1 dragged by Cc while held); three attempts recorded in the project's failure notes; row ref_startup in signoff/pending |
-<!-- review: end -->
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 34 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Reference loop with two integrators below its crossover: PM 9-21 deg at 5 MS/s, 30-55%
+       overshoot after a 5% Vref step.
+     - high
+     - C2 = 2 pF, MR in weak inversion, slow two-stage Miller error amplifier on its own bias.
+       ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.6 deg (ff_hot, 20 MS/s); the plan's 60 deg at
+       5 MS/s is missed at ff_cold, while the binding overshoot row holds.
+     - Rows tail_overshoot and startup, every corner and both speeds; design bench scref_loop.
+   * - R2
+     - Transmission gates off near mid-supply at 1.62 V: 37.6 kohm at ss, -40 C.
+     - high
+     - hb_bsw bootstrapped gates at the twelve positions; plain gates only in the CMFB, resized
+       after F-crossing work (see hb_cmfb in the failure notes).
+     - Row bsw_ron (at most 200 ohm, every corner) and its planted fault; rows settle_20M,
+       settle_5M, phase_margin.
+   * - R3
+     - I(VDDA) taken as the tail current; a 5% tail step moved it by 20 nA.
+     - high
+     - Pin VSST, the tail source alone; every tail figure is I(VSST) over whole CLKB periods; a
+       Vref step moving the tail by under half or over twice 5% is refused.
+     - Benches settle, tail, vrefstep; tests test_vref_step_too_small_is_refused and
+       test_vref_step_on_an_unsettled_tail_is_refused.
+   * - R4
+     - Loop bench with no DC operating point; pm_deg could read a false pass.
+     - high
+     - DC-only elements for the switched state, IREF from a transient copy of hb_scref, an
+       operating-point check; with the extracted core, a .nodeset of the outputs (failure notes).
+       The DC current standing in for IREF is kept: the switched reference has no operating point.
+     - Loop bench at every corner and both speeds (phase_margin, noise).
+   * - R5
+     - IC = 0.1 gave gm/ID 26 and Cin 0.48 pF, beta 0.34.
+     - medium
+     - Pair sized for gm/ID = 20 as simulated: 48/0.25 um, Cin 92 fF (schematic), 103.7 fF worst
+       extracted (ss_cold).
+     - Bench ota (gmid_pair, schematic); row ota_cin of hb_ota's configuration (extracted); loop
+       bench beta.
+   * - R6
+     - Filter's share of start-up and attenuation move with res, cap and temperature.
+     - medium
+     - tau 0.36 us (SPD = 1) and 1.45 us (SPD = 0).
+     - Row startup at ss_cold, 5 MS/s; scref_loop ripple_pct.
+   * - R7
+     - A held CLKB collapses the bias.
+     - medium
+     - CLKB is the ungated sample clock, never stopped (README pin table). The clock-stop detector
+       comes with the power-down, not built yet.
+     - README; the power-down bench when built (pending power_down).
+   * - Case 1
+     - Start-up budget ignored the error amplifier's slewing.
+     - high
+     - Release when X is within 40-55 mV of VREF, degenerated first stage that does not slew;
+       one preset sink of 4 I(MA) at both speeds (F4).
+     - Project row ref_startup (scref_loop, every corner, both speeds).
+   * - M1-M5
+     - Model and mode-logic plan: READY across a speed change, a one-pole model, a fault the fit
+       would follow, the model bench's cost, the incremental gain in the distortion.
+     - high
+     - Not built yet: the model and the mode logic are the next work.
+     - Pending model, mode_logic, mode_logic_flow and the ctrl rows.
+   * - F1
+     - Held value read on P2's falling edge: 45 uV of switch turn-off in the 0.0120% at tt.
+     - medium
+     - Both ends read 1 ns before P2's fall: 0.00081% from the same raw file.
+     - Test test_a_kick_at_the_end_of_the_hold_is_not_read; row settle_20M.
+   * - F2
+     - Tail figures moved 2.5% with the simulator's tolerance, against a 1% start-up band.
+     - high
+     - Cause: the clock edges, not the reference's charge transfer alone (failure notes, with
+       the runs). Gear integration with chgtol 3e-15 throughout, no tolerance change before a tail
+       figure is read. TOLERANCE_RESULT
+     - make tolerance (settle and tail at tt, reltol 3e-4 and chgtol 1e-15).
+   * - F3
+     - Windows ended before the event: no startup at ss_cold, 5 MS/s, no tail_ratio or
+       tail_overshoot at ss_cold.
+     - high
+     - settle, tail and vrefstep wait until the tail current has settled, at most 30 us plus the
+       periods their figure needs, then step or end.
+     - Rows startup, tail_ratio, tail_overshoot at every corner.
+   * - F4
+     - SPD scaled the start-up preset; the specification lets it retune the filter only.
+     - medium
+     - One sink of 4 I(MA) for both speeds, from a sweep of 3.5, 4, 5 and 6 I(MA).
+     - scref_loop and settle start-up at every corner and both speeds.
+   * - F5
+     - Ideal clocks, input, VCM and VREF onto the stage.
+     - medium
+     - Clocks through a buffer of kit transistors with 20 fF of route; input through 200 ohm a
+       side; VCM through 200 ohm with 10 pF; VREF through 10 kohm with 2 pF. The loop bench keeps
+       a DC current for IREF (R4).
+     - Benches settle, tail, vrefstep, loop, scref_loop.
+   * - F6
+     - No wire loads on the schematics.
+     - medium
+     - Estimated capacitors on the summing nodes, outputs, VCMFB, X, VG and the bias and phase
+       lines, each labelled with its basis; the drawn blocks carry their extraction instead.
+     - Every stage bench.
+   * - F7
+     - Start-up near the limit at more than one corner; ss_cold swung as the start-up re-engaged.
+     - high
+     - F2-F4. START_UP_RESULT
+     - Rows startup and ref_startup at every corner and both speeds.

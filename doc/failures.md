@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while building Housebias: what failed, its cause, its fix. Figures are from the
-schematic (the kit's SKY130 models in ngspice) and name the run or bench that showed them.
+schematic (the kit's SKY130 models in ngspice) unless they name the extracted layout, and name the
+run or bench that showed them.
 
 ## Blocks
 
@@ -46,7 +47,7 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - Fix: drivers p8 (P1B, P2B) and p6 (P1, P2): 0.23 ns at ss_cold; gap-delay inverters lengthened
   from L = 0.5 to 0.6 um: gap 0.97 ns at tt, 0.65 ns at ff_cold, 1.45 ns at ss_cold (bench nov).
 
-### hb_scref: start-up over 20 us at ss_cold (open; three attempts recorded)
+### hb_scref: start-up over 20 us at ss_cold (three attempts recorded, then met by one sink)
 - What: the reference alone reaches 1% of its current in 21.2 us at 5 MS/s and 21.35 us at
   20 MS/s at ss_cold (bench scref_loop, `signoff sim ... scref_loop --corner tt,ss_cold --at
   fclk=5e6,20e6`), against 20 us; 12.2 and 11.9 us at tt in the same run.
@@ -73,12 +74,98 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
   0.02-0.19 V, and VBP and VBN drifting by about 0.5 V and 0.2 V over the 30 us; the cause was
   not traced further. Withdrawn, and the committed circuit restored; the figures above are
   from a re-run of the restored circuit.
-- Fix: not yet. After three attempts the row ref_startup stays unmet with its best figure,
-  21.35 us at ss_cold, 20 MS/s (and the locked startup row at ss_cold with its own figure), in
-  signoff/pending. The next approach takes Cc off VG while the start-up holds it, so that
-  neither the preset slews 16 pF nor O1 is dragged; it belongs to the corner work.
+- Fix, with the change that took SPD off the preset sink (below): one sink of 4 I(MA) at both
+  speeds. The reference alone then starts in 19.6 us at ss_cold, 5 MS/s and 17.25 us at 20 MS/s,
+  and in 20.0 us at worst, at ff_hot, 5 MS/s (scref_loop, `signoff sim ... scref_loop --corner
+  tt,ss_cold,ff_hot,ss_hot,ff_cold --at fclk=5e6,20e6`); the whole stage in 19.8 and 17.4 us at
+  ss_cold (settle, same way). The margin at ss_cold and ff_hot, 5 MS/s, is one or two periods. The
+  approach left for later, Cc off VG while the start-up holds it, stands.
+
+### hb_scref: SPD scaled the start-up preset
+- What: the preset sink was 1.5 I(MA) at SPD = 0 and 6 I(MA) at SPD = 1, and the specification
+  lets SPD retune only the reference's RC filter.
+- Cause: one fixed proportional gain has to bring MR to 2.75 uA at 5 MS/s and 11 uA at 20 MS/s.
+- Fix: one sink for both speeds, sized by sweeping it at every corner and both speeds (scref_loop,
+  worst start-up): 6 I(MA) gave 23.0 us (ss_cold, 5 MS/s), 5 I(MA) 22.6 us (ss_cold, 5 MS/s),
+  3.5 I(MA) 21.25 us (ss_cold, 20 MS/s), 4 I(MA) 20.0 us (ff_hot, 5 MS/s). A stronger sink slews
+  VG past the point X can follow at 5 MS/s; a weaker one leaves MR short at 20 MS/s. 4 I(MA) kept.
+
+### hb_cmfb: common-mode law 40 mV off at ss_cold, 20 MS/s
+- What: the CMFB's law error was 42.9 mV on the schematic and 39.4 mV on the extracted layout at
+  ss_cold, 20 MS/s (bench cmfb, row cmfb_law of its own configuration, at most 10 mV).
+- Cause: the 1 um transmission gates are 361 kohm at ss_cold near 0.81 V, so Cr is only partly
+  refreshed in a 24 ns phase, and injection and unequal settling set VCMFB off its law. Widening
+  every gate to 5 um made tt worse (16.9 mV) through the injection onto VCMFB.
+- Fix: the top-plate gates (to VCM and the outputs) 3 um n and 6 um p, the bottom-plate gates
+  (to VBPL and VCMFB) 0.5 um n and 1 um p: 6.5 mV worst, extracted (ss_cold, 20 MS/s).
+
+### hb_cbias: XP3 and XP4 one finger in the schematic, two in the layout
+- What: the drawn cell drew 3.98 IREF at ff_hot, 5 MS/s against 3.72 on the schematic (bench
+  cbias), with the layout matching the schematic in LVS.
+- Cause: XP3/XP4, meant as two copies of XP1/XP2, were one 1 um and 10 um finger in the schematic;
+  the kit's model gives the 1 um finger 1.58 times XP1's current, not twice. LVS compares total
+  width, so it matched.
+- Fix: nf = 2 in the schematic, as drawn. Schematic and layout then agree (3.73 at tt, 5 MS/s).
+  The supply ratio stays at 3.98 IREF at ff_hot, 5 MS/s, under its 4.
+
+### Layouts of hb_ota, hb_cmfb and hb_cbias
+- hb_ota: LVS left the tail's drain on its own net (a via2 missing on the TAIL strap); ring
+  corners broke contact and metal 1 spacing where the generator put contacts on four sides (now
+  two); metal 1 pads under minimum area and via1 enclosures at 0.23 um stripes (pads grown, metal
+  run past each via). The input capacitance read 105.7 fF at ss_cold (extracted, bench ota_ac):
+  long input lines crossed the D1/D2 wires; shorter, wider-spaced lines give 103.7 fF of 110.
+- hb_cbias: Magic refused two identical generated cells at one spot (each device now generated
+  apart and moved); VBN and VCMI shorted where two columns met in metal 2 across the channel (PMOS
+  row offset 0.4 um); ring corners, metal 1 area, metal 2 and MIM spacing (capm.2b, capm.11).
+- hb_cmfb: devices landed in the generator's own cell (all devices made before the top is
+  loaded); MIM bottom plates need 1.2 um to each other and to other metal 3 (plates spread, two
+  nets moved to metal 4).
 
 ## Benches and measurement
+
+### settle: the held value read on P2's falling edge
+- What: at tt, 20 MS/s, Vod at the end of the hold (P2's 95% fall) was 0.3996657 V and 1 ns
+  earlier 0.3996208 V; the 45 uV was nearly all of the printed 0.0120%.
+- Cause: the phase-2 switches start to move charge as P2 falls.
+- Fix: both ends are read 1 ns before P2's fall. The same raw file gives 0.00081%. Test case
+  settle_hold_kick (a 0.05% kick at the end of the hold) gives the exponential's own figure.
+
+### Tail figures that rested on the integration
+- What: the per-period tail current moved by 2.5% where the settle deck tightened reltol at 21 us,
+  and the start-up band is 1%.
+- Cause: not the reference's charge transfer alone (hb_scref with ideal phases: 9.8795 uA at
+  reltol 2e-3, 9.8773 uA at 1e-5), but the clock edges: trapezoidal integration rings at each
+  edge (the tail's source current swung 149-167 uA from point to point on a flat part of the
+  period at reltol 2e-3), and the kicked nodes (the tail's drain, VBT, the arms of the reference
+  behind hb_nov) are rectified by the weak-inversion devices. A run changed part-way also leaves
+  the reference loop sliding to its new value for microseconds.
+- Runs (the tail bench's 20 MS/s copy alone at tt, 20 us, first-cut netlists; mean over 19-20 us;
+  start-up against each run's own final value): trapezoidal 2e-3 158.687 uA (12.05 us), 5e-4
+  157.790, 1e-4 158.136; trapezoidal with damping (xmu 0.45, 0.3, 0.1) 157.25, 158.80, 156.02;
+  gear 2e-3 157.924 (11.90 us), 1e-3 158.184 (11.95 us), 5e-4 158.162, 1e-4 158.141 (11.95 us);
+  gear with chgtol 3e-15 at reltol 3e-3 158.142 (11.95 us) in 50,000 time points against 62,000
+  for gear 1e-3. A looser chgtol is cheaper and wrong (1e-13: 157.60).
+- Fix: settle, tail and vrefstep run gear, reltol 3e-3, chgtol 3e-15 throughout, with no change
+  of tolerance before a tail figure is read (settle tightens only for its step cycles, after the
+  tail window). make tolerance reruns settle and tail at tt with reltol 3e-4 and chgtol 1e-15.
+
+### Windows that ended before the event
+- What: settle's start-up window ended at 21 us, tail at 24 us, and vrefstep stepped Vref at
+  20 us; at ss_cold these printed nothing.
+- Cause: fixed windows set near the limit.
+- Fix: each of the three decks waits, in its control block, until the reference's start-up has
+  released and the tail current's means over three chunks of at least 0.5 us and five periods
+  lie within 0.1% of each other, and at most until 30 us (1.5 times the limit) plus the periods
+  its figure needs; then it steps the input, ends the run, or steps Vref. A fixed 33 us window at
+  gear 1e-3 took 12 minutes a settle run at 20 MS/s; settling like this, 4.8 minutes at tt.
+
+### loop: the extracted core's operating point
+- What: with the extracted OTA, CMFB and bias, the loop bench failed its own check (Vocm 0.28 V,
+  then 0.88 V, low).
+- Cause: the Newton solve of the held stage did not converge from its default start, and the
+  fallback transient stopped short of DC (1 GH inductors).
+- Fix: a .nodeset of the outputs at VDD/2; Vocm - VCM 0.19 mV at tt.
+
 
 ### settle: a settling error of 96% that was the measurement's
 - What: the first settle run at tt, 20 MS/s printed error_pct = 96.3 while the output had
@@ -109,9 +196,9 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
   takes longer (row startup), so the "initial" tail was still rising and the figure was not
   the overshoot of a 5% step.
 - Fix: the measurement refuses a tail step over twice the expected 5%, as it refuses one under
-  half (R3): no overshoot at ss_cold until the start-up is met there; the row stands in
-  signoff/pending. The other eight runs are unchanged (step 4.95-5.68%). Test case
-  vref_unsettled (a 26% tail step) fails on the old measurement and is refused by the new.
+  half (R3). Test case vref_unsettled (a 26% tail step) fails on the old measurement and is
+  refused by the new. Since the bench steps Vref only once the tail has settled, ss_cold reads
+  0.41% at 20 MS/s and 8.49% at 5 MS/s (vrefstep, `signoff sim ... --corner ss_cold`).
 
 ### loop: beta read 0.347 instead of 0.45
 - What: the loop bench printed beta = 0.347 at tt, 20 MS/s, where Cs = Cf = 0.5 pF and 0.1 pF of
@@ -139,6 +226,7 @@ schematic (the kit's SKY130 models in ngspice) and name the run or bench that sh
 - Fix: trapezoidal integration with reltol 2e-3 through the start-up (the tail figures need
   0.5%), reltol 1e-4 and vntol 0.1 uV from a microsecond before the steps, and a step limit of a
   tenth of a period (a limit of T/10 took fewer points than none or T/50).
+  The trapezoidal part was later replaced, since the tail figures rested on it (above).
 
 ### tail: over 20 minutes a corner
 - What: the tail bench as the architecture first drew it, two copies of the top in one
