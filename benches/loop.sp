@@ -1,19 +1,11 @@
-loop: Housebias differential loop gain in the amplify phase, switches held (the architecture, section Benches)
-* The leaves wired as in the top, phase 2 held as DC levels (P2 = VDD, P1 = P1E = 0), the loop
-* broken by a Tian probe between hb_ota's outputs (OA, OB) and the feedback network (OUTP, OUTN:
-* switches, Cf, CMFB and the 0.5 pF next-stage loads), injected differentially (+-0.5 on each
-* side, the balun). DC-only elements reproduce the switched steady state (design review R4):
-* 1 GH inductors from SP/SN to VCMI + (Vout - VCM) with the sign of the Cf feedback, and from
-* VCMFB to VBPL + Vocm - VCM (the SC CMFB's own law); at the loop's frequencies they are open.
-* IREF is a DC source set from a transient copy of hb_scref (with its own hb_cbias load) run to
-* steady state while the stage is unpowered; then the copy is switched off (its supply at 0) and
-* the stage on (refon = 0) for the operating point and the small-signal runs.
-* The deck fails (an Error line) unless |Vocm - VCM| < 10 mV and |Vod| < 5 mV at the operating
-* point. It prints pm_deg, ugf_mhz, dc_gain_db (the OTA's, = loop gain / beta at 1 kHz), beta
-* (feedback factor from the outputs to the summing nodes at 1 kHz, with Cin), and noise_in_uvrms: an
-* estimate, the amplify phase's output noise from .noise over 1 kHz..10 GHz referred to the input
-* by the ideal gain of 2, summed in power with the sampled kT/C noise of Cs + Cf = 1 pF a side,
-* sqrt(2kT/1pF) differential (the architecture, section Budgets, Noise).
+loop: differential loop gain of the stage in the amplify phase, switches held
+* The loop is broken by a differential Tian probe between hb_ota's outputs (OA, OB) and the
+* feedback network. The switched steady state has no DC solution of its own, so 1 GH inductors
+* carry it (SP/SN to VCMI + Vout - VCM, VCMFB to VBPL + Vocm - VCM); they are open at the loop's
+* frequencies. IREF is a DC current taken from a transient copy of hb_scref run first with the
+* stage unpowered. The deck stops with an Error line unless |Vocm - VCM| < 10 mV and |Vod| < 5 mV.
+* The noise is an estimate: the .noise output over 1 kHz-10 GHz referred to the input by the gain
+* of 2, with the sampled kT/C of 1 pF a side added in power.
 .param vdd=1.8 fclk=20e6
 .param tper={1/fclk}
 .param tedge=0.1n
@@ -24,7 +16,7 @@ loop: Housebias differential loop gain in the amplify phase, switches held (the 
 
 .include design/hb_switches.spice
 
-* ---- supplies and references
+* supplies and references
 * VCM from the ADC's buffer (200 ohm) with 10 pF of decoupling, as in the settle bench.
 Vdd vdd 0 {vdds}
 Vvcm vcms 0 {vdds/2}
@@ -33,7 +25,7 @@ Cvcm vcm 0 10p
 Vref vref 0 0.5
 Vsst vsst 0 0
 
-* ---- transient copy of the reference, on its own supply (refon = 0 turns it off)
+* reference copy, on its own supply (refon = 0 turns it off)
 Vddr vddr 0 pwl(0 0 1u {vdd*refon})
 Vspdr spdr 0 pwl(0 0 1u {fclk > 10e6 ? vdd*refon : 0})
 * Non-overlapping unit phases: PB1 high in the first half period, PB2 in the second, tgap apart.
@@ -47,7 +39,7 @@ xrefc vref pb1 pb1b pb2 pb2b spdr irefc vddr 0 hb_scref
 Virefc irefc irefl 0
 xbiasc irefl vbtc vbnc vbpc vbplc vcmic vddr 0 hb_cbias
 
-* ---- the stage's amplify phase
+* amplify phase
 Iref vdd irefn {irefdc*(1-refon)}
 xbias irefn vbt vbn vbp vbpl vcmi vdd 0 hb_cbias
 * OTA inputs crossed as in the top: SP drives INN, SN drives INP.
@@ -69,7 +61,7 @@ xcmfb outp outn vcm vbpl vcmfb p1 p1b p2 p2b vdd 0 hb_cmfb
 xsw vcm vcm sp sn outp outn vcm vcmi p1 p1b p1e p1eb p2 p2b vdd 0 hb_switches
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-* ---- wire estimates as in the top
+* wire estimates as in the top
 CWSP sp 0 5f
 CWSN sn 0 5f
 CWOUTP outp 0 15f
@@ -80,7 +72,7 @@ CWVBN vbn 0 10f
 CWVBP vbp 0 10f
 CWVBPL vbpl 0 10f
 CWVCMI vcmi 0 10f
-* ---- DC-only elements (design review R4)
+* DC-only elements
 Bfp efp 0 v=v(vcmi)+v(outp)-v(vcm)
 Lfp efp sp 1G
 Bfn efn 0 v=v(vcmi)+v(outn)-v(vcm)
@@ -88,7 +80,7 @@ Lfn efn sn 1G
 Bcm ecm 0 v=v(vbpl)+(v(outp)+v(outn))/2-v(vcm)
 Lcm ecm vcmfb 1G
 * The phase-2 switches' bootstrapped gates: in operation each holds V(A) + kboot*VDD, the charge
-* its boot capacitor took in phase 1 shared with the gate side (hb_bsw's header: kboot about 0.78).
+* its boot capacitor took in phase 1 shared with the gate side (kboot 0.78-0.83 in hb_bsw).
 * Held as DC levels their boot capacitors have no charge, so these DC-only elements give it.
 .param kboot=0.78
 Bg5p eg5p 0 v=v(outp)+kboot*v(vdd)
@@ -103,17 +95,29 @@ Lg6n eg6n xsw.xs6n.g 1G
 Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
 
-* The extracted core's operating point needs a start near the outputs' level: without it the
-* Newton solve fails and the fallback transient stops short of DC (Vocm 0.28-0.88 V low).
+* The extracted core's operating point needs a start near its solution: without one the Newton
+* solve fails and the fallback ends off DC (Vocm 0.28-0.88 V low at tt, 17 mV low at ss, -40 C,
+* res and cap low). The bias lines start where the transient copy's hb_cbias settled.
+.param guessbt=0 guessbn=0 guessbp=0 guessbpl=0 guesscmi=0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(oa)={vdd/2} v(ob)={vdd/2}
+.nodeset v(vbt)={guessbt} v(vbn)={guessbn} v(vbp)={guessbp} v(vbpl)={guessbpl} v(vcmfb)={guessbpl}
+.nodeset v(vcmi)={guesscmi} v(sp)={guesscmi} v(sn)={guesscmi}
 
 .control
-* Reference transient: 20 us covers its start-up; IREF is the mean over the last 10 periods.
-save i(virefc) v(nfclk)
-tran 0.5n 20u
-let tfrom = 20e-6-10/v(nfclk)[0]
-meas tran iref_tran avg i(virefc) from=$&tfrom to=20e-6
+* reference transient: 30 us is 1.5 times the start-up limit; IREF is the mean of the last 10 periods
+save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic)
+tran 0.5n 30u
+let tfrom = 30e-6-10/v(nfclk)[0]
+meas tran iref_tran avg i(virefc) from=$&tfrom to=30e-6
 alterparam irefdc = $&iref_tran
+foreach line bt bn bp bpl cmi
+  meas tran guess$line find v(v{$line}c) at=29.9e-6 > /dev/null
+end
+alterparam guessbt = $&guessbt
+alterparam guessbn = $&guessbn
+alterparam guessbp = $&guessbp
+alterparam guessbpl = $&guessbpl
+alterparam guesscmi = $&guesscmi
 alterparam refon = 0
 reset
 save all

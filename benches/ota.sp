@@ -52,7 +52,7 @@ Bcm vcmfb 0 V = v(vbpl) + 0.5*(v(outp)+v(outn)) - {vdd/2}
 
 .control
 set num_threads=1
-* ---- quiescent operating point (Vod = 0)
+* quiescent operating point
 op
 let vddv = v(vddb)
 let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
@@ -66,7 +66,7 @@ let ibias_ua = -i(vddb)*1e6
 print gmid_pair gm_ms itail_ua vocm_err_mv ibias_ua
 echo bias: vbt $&v(vbt) vbn $&v(vbn) vbp $&v(vbp) vbpl $&v(vbpl) vcmi $&v(vcmi) vcmfb $&v(vcmfb)
 echo nodes: tail $&v(xdut.tail) d1 $&v(xdut.d1) p1 $&v(xdut.p1) outp $&v(outp) outn $&v(outn)
-* ---- margins Vds - Vdsat (mV) at Vod = 0, +0.4, -0.4 (+-0.2 V a side)
+* margins at Vod = 0 and +-0.4 V
 set mminv = 10
 set mdev = none
 set mvo = none
@@ -142,7 +142,7 @@ end
 let margin_min_mv = $mminv*1e3
 print margin_min_mv
 echo least margin: device $mdev at vod $mvo V
-* ---- open-loop differential AC with the 0.96 pF loads (Vod = 0)
+* open-loop AC with the 0.96 pF loads
 alterparam vodt=0
 reset
 ac dec 40 1k 20g

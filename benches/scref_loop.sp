@@ -1,4 +1,4 @@
-scref_loop: hb_scref alone - reference loop gain (AC) and start-up, current, ripple (transient)
+scref_loop: hb_scref loop gain, start-up, current and ripple
 .param vdd=1.8 fclk=20e6
 .param spd={fclk > 10e6 ? vdd : 0}
 .param tper={1/fclk}
@@ -22,7 +22,6 @@ xtr vreft p1t p1bt p2t p2bt spdt ireft vddt 0 hb_scref
 Vlt ireft irefb 0
 xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 
-* ---------------------------------------------------------------------------------------------
 * Copy 2 (xac): loop gain. The SC loop has no DC state, so the arms are held in one phase
 * (PB1 high: arm 1 on X, arm 2 at VSS; X keeps C2 + C1/2, its average capacitance) and the
 * arms' average conductance C1*Fclk is put back as a bench resistor from X to VSS. That is the
@@ -32,7 +31,6 @@ xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 * (unity follower): H = V(X)/V(VREF), T = H/(1-H); fc where |T| = 1, PM = 180 + phase(T).
 * The DC operating point must be the running one: the run fails (prints nothing) unless
 * |V(X) - VREF| < 20 mV there.
-* ---------------------------------------------------------------------------------------------
 .param carm={sw_cap_mim_ca*(15.65+sw_cap_mim_dw*1e6)*(15.65+sw_cap_mim_dw*1e6)}
 Vdda vdda 0 dc {vdd}
 Vrefa vrefa 0 dc 0.5 ac 1
@@ -52,7 +50,7 @@ Rsc xac.x 0 {1/(2*carm*fclk)}
 .save i(vlt) v(xac.x)
 
 .control
-* ---------------- loop gain (copy xac) ----------------
+* loop gain, copy xac
 op
 let vxop = v(xac.x)
 if abs(vxop - 0.5) < 0.02
@@ -86,7 +84,7 @@ if abs(vxop - 0.5) < 0.02
 else
   echo op not running: X at the operating point is $&vxop V
 end
-* ---------------- start-up, current and ripple (copy xtr) ----------------
+* start-up, current and ripple, copy xtr
 let dtl = tper/400
 let tmx = tper/50
 tran $&dtl $&tstop 0 $&tmx

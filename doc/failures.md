@@ -164,7 +164,11 @@ run or bench that showed them.
   then 0.88 V, low).
 - Cause: the Newton solve of the held stage did not converge from its default start, and the
   fallback transient stopped short of DC (1 GH inductors).
-- Fix: a .nodeset of the outputs at VDD/2; Vocm - VCM 0.19 mV at tt.
+- Fix: a .nodeset of the outputs at VDD/2; Vocm - VCM 0.19 mV at tt. At the crossing ss, -40 C,
+  1.62 V, res and cap low, 5 MS/s (make crossings) the solve fell back once more and stopped at
+  Vocm 17 mV low; the bias lines, VCMFB and the summing nodes now start where the bench's
+  transient copy of hb_cbias settled: 0.10 mV there, and the case is kept as the project's row
+  phase_margin_ss_cold_low.
 
 
 ### settle: a settling error of 96% that was the measurement's
