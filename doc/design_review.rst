@@ -4,7 +4,7 @@ Design review
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
 review's case 1) and of the review of the first cut (F1-F7), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-SIGNOFF_RUN; its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` of 2026-12-24 18:14 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
@@ -21,14 +21,15 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        overshoot after a 5% Vref step.
      - high
      - C2 = 2 pF, MR in weak inversion, slow two-stage Miller error amplifier on its own bias.
-       ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.6 deg (ff_hot, 20 MS/s); the plan's 60 deg at
-       5 MS/s is missed at ff_cold, while the binding overshoot row holds.
+       ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.6 deg (ff_hot, 20 MS/s) in the signoff run; the
+       plan's 60 deg at 5 MS/s is missed at ff_cold (pending reference_pm_5M), while the binding
+       overshoot row holds (7.75% worst, ss_cold, 5 MS/s).
      - Rows tail_overshoot and startup, every corner and both speeds; design bench scref_loop.
    * - R2
      - Transmission gates off near mid-supply at 1.62 V: 37.6 kohm at ss, -40 C.
      - high
-     - hb_bsw bootstrapped gates at the twelve positions; plain gates only in the CMFB, resized
-       after F-crossing work (see hb_cmfb in the failure notes).
+     - hb_bsw bootstrapped gates at the twelve positions, 176.9 ohm worst (ss_hot); plain gates
+       only in the CMFB, widened where they pass mid-supply (see hb_cmfb in the failure notes).
      - Row bsw_ron (at most 200 ohm, every corner) and its planted fault; rows settle_20M,
        settle_5M, phase_margin.
    * - R3
@@ -49,7 +50,8 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - IC = 0.1 gave gm/ID 26 and Cin 0.48 pF, beta 0.34.
      - medium
      - Pair sized for gm/ID = 20 as simulated: 48/0.25 um, Cin 92 fF (schematic), 103.7 fF worst
-       extracted (ss_cold).
+       extracted (ss_cold). beta 0.439-0.453 on the extracted core, under the plan's 0.45 at some
+       corners (pending beta_budget); settling holds with its margin.
      - Bench ota (gmid_pair, schematic); row ota_cin of hb_ota's configuration (extracted); loop
        bench beta.
    * - R6
@@ -85,7 +87,7 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - high
      - Cause: the clock edges, not the reference's charge transfer alone (failure notes, with
        the runs). Gear integration with chgtol 3e-15 throughout, no tolerance change before a tail
-       figure is read. TOLERANCE_RESULT
+       figure is read. make tolerance at tt (2026-12-24): the tail current 158.00 to 158.04 uA at 20 MS/s and 39.766 to 39.765 uA at 5 MS/s, the tail ratio 3.9762 to 3.9752, start-up 11.65 to 11.6 us (one period) and 11.8 us unchanged.
      - make tolerance (settle and tail at tt, reltol 3e-4 and chgtol 1e-15).
    * - F3
      - Windows ended before the event: no startup at ss_cold, 5 MS/s, no tail_ratio or
@@ -115,5 +117,5 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - F7
      - Start-up near the limit at more than one corner; ss_cold swung as the start-up re-engaged.
      - high
-     - F2-F4. START_UP_RESULT
+     - F2-F4. In the signoff run startup prints at every corner and both speeds: 8.4-19.6 us, and 20.0001 us at ff_hot, 5 MS/s, missed by the band's one-period resolution (pending, with the ss_cold attempts); ref_startup 8.4-20.0 us, met.
      - Rows startup and ref_startup at every corner and both speeds.

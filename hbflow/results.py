@@ -52,7 +52,9 @@ def _printed(folder, figure):
 def _source(folder, figure, fallback):
     """The netlist a row's bench simulated, read from one of its runs' cells: the blocks that signoff
     supplied from their extracted layout, and the schematic for the rest."""
-    bench = figure.split(".", 1)[0]
+    bench, name = figure.split(".", 1)
+    if name == "area_um2":
+        return f"layout of {bench}"
     for cells in sorted((Path(folder) / "spec" / bench).glob("*/cells.spice")):
         drawn = [line[2:].split(",")[0] for line in cells.read_text(errors="replace").splitlines()
                  if line.startswith("* ") and line.endswith("extracted by Magic")]
@@ -133,7 +135,7 @@ def table(folder, config="signoff/housebias.toml"):
             lines.append(f"| goal {name} | {name} | {limit} | none | | no value in the run's report | | | not measured |")
             continue
         status = "met" if _margin(goal, float(value)) >= 0 else "missed"
-        lines.append(f"| goal {name} | {name} | {limit} | {float(value):.4g} | {goal.get('unit', '')} | the goal's formula over this run's rows | | {run_source} | {status} |")
+        lines.append(f"| goal {name} | {name} | {limit} | {float(value):.4g} | {goal.get('unit', '')} | the goal's formula over this run's rows | | the rows above | {status} |")
     return "\n".join(lines)
 
 

@@ -78,10 +78,14 @@ The column tt gives the row's value at the typical corner, at each speed where t
 | goal tail_spread_20M_pct | tail_spread_20M_pct | <= 35 | 25.6 |  | the goal's formula over this run's rows | | schematic | met |
 <!-- results: end -->
 
-The whole signoff run behind this table took 25 min 37 s of wall-clock time with `-j 8` on this
-machine's 8 cores (164 min of processor time; `time signoff run signoff/housebias.toml -j 8`,
-2026-12-24), well inside CI's two hours. Rows open or missed stand in signoff/pending with their
-figures and reasons; their causes are in docs/failures.md.
+The whole signoff run of housebias behind this table took 45 min 1 s of wall-clock time with
+`-j 8` on this machine's 8 cores (338 min of processor time; `time make signoff`, 2026-12-24);
+the three analog configurations take seconds each. That is over the 30 minutes that CI aims at.
+The tail figures need gear integration with a tight charge tolerance (about twice the time points
+of trapezoidal integration), and the 30-sample mismatch run of settle alone takes about 160 of
+the 338 processor minutes; the benches already end or step as soon as the tail current has
+settled rather than after fixed windows. Rows open or missed stand in signoff/pending with their
+figures and reasons; their causes are in doc/failures.md.
 
 ## Layout
 

@@ -77,9 +77,11 @@ run or bench that showed them.
 - Fix, with the change that took SPD off the preset sink (below): one sink of 4 I(MA) at both
   speeds. The reference alone then starts in 19.6 us at ss_cold, 5 MS/s and 17.25 us at 20 MS/s,
   and in 20.0 us at worst, at ff_hot, 5 MS/s (scref_loop, `signoff sim ... scref_loop --corner
-  tt,ss_cold,ff_hot,ss_hot,ff_cold --at fclk=5e6,20e6`); the whole stage in 19.8 and 17.4 us at
-  ss_cold (settle, same way). The margin at ss_cold and ff_hot, 5 MS/s, is one or two periods. The
-  approach left for later, Cc off VG while the start-up holds it, stands.
+  tt,ss_cold,ff_hot,ss_hot,ff_cold --at fclk=5e6,20e6`). In the signoff run of 2026-12-24
+  18:14 UTC the whole stage starts in 19.6 and 17.45 us at ss_cold (5 and 20 MS/s), so the
+  ss_cold miss is met, and in 20.0001 us at ff_hot, 5 MS/s, the end of its 100th period: the row
+  startup misses there by the band's resolution and stands in signoff/pending. The approach left
+  for after the whole specification, Cc off VG while the start-up holds it, stands.
 
 ### hb_scref: SPD scaled the start-up preset
 - What: the preset sink was 1.5 I(MA) at SPD = 0 and 6 I(MA) at SPD = 1, and the specification
