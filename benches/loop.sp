@@ -73,9 +73,14 @@ CWVBP vbp 0 10f
 CWVBPL vbpl 0 10f
 CWVCMI vcmi 0 10f
 * DC-only elements
-Bfp efp 0 v=v(vcmi)+v(outp)-v(vcm)
+* transfer sweep
+* Vkfb = 0 opens the differential DC loop and Vdi then drives the OTA's input directly, so a
+* sweep of Vdi reads the loaded OTA's static transfer; in the other analyses Vkfb = 1, Vdi = 0.
+Vkfb kfb 0 dc 1
+Vdi vdi 0 dc 0
+Bfp efp 0 v=v(vcmi)+v(kfb)*(v(outp)-v(vcm))-v(vdi)/2
 Lfp efp sp 1G
-Bfn efn 0 v=v(vcmi)+v(outn)-v(vcm)
+Bfn efn 0 v=v(vcmi)+v(kfb)*(v(outn)-v(vcm))+v(vdi)/2
 Lfn efn sn 1G
 Bcm ecm 0 v=v(vbpl)+(v(outp)+v(outn))/2-v(vcm)
 Lcm ecm vcmfb 1G
@@ -94,6 +99,9 @@ Lg6n eg6n xsw.xs6n.g 1G
 * The temperature of the run, for kT/C, and the clock frequency, for the control block.
 Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
+.csparam vddv={vdd}
+.csparam chunk={max(0.5u,5*tper)}
+.tran 0.5n 30u
 
 * The extracted core's operating point needs a start near its solution: without one the Newton
 * solve fails and the fallback ends off DC (Vocm 0.28-0.88 V low at tt, 17 mV low at ss, -40 C,
@@ -104,14 +112,44 @@ Bfclk nfclk 0 v={fclk}
 .nodeset v(vcmi)={guesscmi} v(sp)={guesscmi} v(sn)={guesscmi}
 
 .control
-* reference transient: 30 us is 1.5 times the start-up limit; IREF is the mean of the last 10 periods
-save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic)
-tran 0.5n 30u
-let tfrom = 30e-6-10/v(nfclk)[0]
-meas tran iref_tran avg i(virefc) from=$&tfrom to=30e-6
+* reference transient
+* It runs until the copy's start-up has released and the means of IREF over its last three chunks
+* of at least 0.5 us and five periods lie within 0.1% of each other, or to 30 us (1.5 times the
+* start-up limit); IREF is the mean of the last chunk.
+save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
+let tcheck = 4e-6
+stop when time = $&tcheck
+run
+while tcheck lt 30e-6
+  let points = length(time)
+  let tnow = time[points - 1]
+  let ta = tnow - 3*chunk
+  let tb = tnow - 2*chunk
+  let tc = tnow - chunk
+  meas tran mean1 avg i(virefc) from=$&ta to=$&tb > /dev/null
+  meas tran mean2 avg i(virefc) from=$&tb to=$&tc > /dev/null
+  meas tran mean3 avg i(virefc) from=$&tc to=$&tnow > /dev/null
+  meas tran held find v(xrefc.d) at=$&tc > /dev/null
+  let means = vector(3)
+  let means[0] = mean1
+  let means[1] = mean2
+  let means[2] = mean3
+  let spread = vecmax(means) - vecmin(means)
+  if held lt vddv/2 and spread lt 1e-3*abs(mean3)
+    break
+  end
+  let tcheck = tcheck + chunk
+  stop when time = $&tcheck
+  resume
+end
+let points = length(time)
+let tnow = time[points - 1]
+let tfrom = tnow - chunk
+let tguess = tnow - 0.1e-6
+meas tran iref_tran avg i(virefc) from=$&tfrom to=$&tnow
 alterparam irefdc = $&iref_tran
 foreach line bt bn bp bpl cmi
-  meas tran guess$line find v(v{$line}c) at=29.9e-6 > /dev/null
+  meas tran guess$line find v(v{$line}c) at=$&tguess > /dev/null
 end
 alterparam guessbt = $&guessbt
 alterparam guessbn = $&guessbn
@@ -129,6 +167,8 @@ print vocm_mv vod_mv
 if abs(vocm_mv) >= 10 or abs(vod_mv) >= 5
   echo "Error: loop bench operating point out of range (need |Vocm - VCM| < 10 mV, |Vod| < 5 mV)"
 else
+  let itail_ua = 1e6*i(vsst)
+  print itail_ua
   alter vpa acmag=0.5
   alter vpb acmag=-0.5
   ac dec 40 1k 10g
@@ -147,6 +187,7 @@ else
   let tl = -1/(1-1/(2*(ac1.ip1*vx2 - ac1.vx1*ip2) + ac1.vx1 + ip2))
   let tdb = db(tl)
   let tph = cph(tl)*180/pi
+  write loop_ac.raw tl tdb tph
   meas ac ugf_hz when tdb=0 fall=1
   meas ac ph_ugf find tph when tdb=0 fall=1
   meas ac t0_db find tdb at=1k
@@ -163,6 +204,17 @@ else
   let amp_uv = 1e6*onoise_total/2
   let noise_in_uvrms = sqrt(ktc_uv^2+amp_uv^2)
   print amp_uv ktc_uv noise_in_uvrms
+  set wr_singlescale
+  set wr_vecnames
+  alter vkfb dc=0
+  dc vdi 0 1m 4u
+  let vout = v(oa)-v(ob)
+  let vid = v(sn)-v(sp)
+  wrdata transfer_up.txt vout vid
+  dc vdi 0 -1m -4u
+  let vout = v(oa)-v(ob)
+  let vid = v(sn)-v(sp)
+  wrdata transfer_down.txt vout vid
 end
 .endc
 .end

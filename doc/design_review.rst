@@ -71,12 +71,41 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - Release when X is within 40-55 mV of VREF, degenerated first stage that does not slew;
        one preset sink of 4 I(MA) at both speeds (F4).
      - Project row ref_startup (scref_loop, every corner, both speeds).
-   * - M1-M5
-     - Model and mode-logic plan: READY across a speed change, a one-pole model, a fault the fit
-       would follow, the model bench's cost, the incremental gain in the distortion.
+   * - M1
+     - READY stayed high across a speed change: samples marked valid while the tail still lags
+       (about 1.2% at 5 to 20 MS/s); a 125-cycle count ran out early on 20 MHz edges.
      - high
-     - Not built yet: the model and the mode logic are the next work.
-     - Pending model, mode_logic, mode_logic_flow and the ctrl rows.
+     - hb_ctrl drops READY on the first synchronised edge of a changed request, moves SPD one
+       edge later and counts 516 (20 MS/s) or 141 (5 MS/s) cycles from there; the model carries
+       the reference's lag fitted from a transistor speed change (speed_change deck).
+     - Bench ctrl (both directions, clocks handed over at 0 and at 16 cycles); logic fault
+       hb_ctrl_ready_kept_on_change.
+   * - M2
+     - A one-pole model met the agreement row by coincidence; ugf read as GBW counted beta twice.
+     - high
+     - Two poles from the loop bench's crossover and phase margin, ugf used as the crossover;
+       both settling times are the last exit from the band about the run's own held value.
+     - tests/test_model.py, test_m2_two_pole_step_gives_its_settling_time; row model_agreement.
+   * - M3
+     - A cascode slip fitted by the model too, so no row failed.
+     - high
+     - The fit refuses a parameter outside its window (DC gain, crossover, phase margin, tail
+       current, beta, load, lag) and no model figure is printed.
+     - test_dc_gain_of_a_slipped_cascode_stops_the_fit and test_fit_windows; circuit fault
+       hb_scref_arm_quarter (tail current at half).
+   * - M4
+     - A transistor step at every corner would cost 25-50 core-minutes for one gated figure.
+     - medium
+     - The transistor step and the speed change run at tt only; elsewhere the model bench runs
+       the loop deck (short reference transient, transfer sweep, AC) and takes the load and the
+       lag from model/params_tt.txt.
+     - Bench model at five corners.
+   * - M5
+     - The incremental gain in place of the secant gain put HD3 9.5 dB too high.
+     - medium
+     - The fit stores the swept Vid(Vout) and the model solves the loop on it.
+     - test_m5_cubic_transfer_gives_its_hd3 (HD3 = k a^2 / (12 beta A0) within 1 dB, the
+       incremental gain 9.4 dB off).
    * - F1
      - Held value read on P2's falling edge: 45 uV of switch turn-off in the 0.0120% at tt.
      - medium

@@ -156,13 +156,11 @@ def _last_periods(edges, before, count=10):
     return usable[-count - 1:]
 
 
-def settle(folder):
-    plot = _plot(folder, "settle")
+def _held_steps(plot):
+    """The two held step cycles: for each, the sampling clock's fall, P2's rise and P2's 95% fall,
+    and the length of a normal amplify pulse."""
     t = plot.scale
     clk, p2 = plot["v(clk)"], plot["v(p2)"]
-    vod = plot["v(outp)"] - plot["v(outn)"]
-    vid = plot["v(inp)"] - plot["v(inn)"]
-    tail = np.abs(plot["i(vsst)"])
     edges = clock_edges(t, plot["v(clkb)"])
     period = float(np.median(np.diff(edges)))
     # The held amplify phases: CLK low for much longer than a normal half period.
@@ -184,19 +182,32 @@ def settle(folder):
     if len(normal) < 5:
         raise MeasureError("too few normal amplify phases before the first step")
     length = float(np.median(normal))
-    errors, held, inputs = [], [], []
+    steps = []
     for fall, rise in holds:
         up = next(up for up in p2_up if up > fall)
         down = max(down for down in p2_down if down < rise + period / 2)
         if down - up < 10 * length:
             raise MeasureError("a held amplify phase is not longer than ten normal ones")
+        steps.append((fall, up, down))
+    return steps, length, edges, period
+
+
+def settle(folder):
+    plot = _plot(folder, "settle")
+    t = plot.scale
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vid = plot["v(inp)"] - plot["v(inn)"]
+    tail = np.abs(plot["i(vsst)"])
+    steps, length, edges, period = _held_steps(plot)
+    errors, held, inputs = [], [], []
+    for fall, up, down in steps:
         errors.append(settling_error_pct(t, vod, up + length - EDGE_GUARD, down - EDGE_GUARD))
         held.append(float(value_at(t, vod, down - EDGE_GUARD)))
         inputs.append(float(value_at(t, vid, fall)))
     if inputs[0] * inputs[1] >= 0 or min(map(abs, inputs)) < 0.05:
         raise MeasureError(f"the two steps sample {inputs} V: expected one positive and one negative input")
     gain = (held[0] - held[1]) / (inputs[0] - inputs[1])
-    first = holds[0][0] - period  # the sampling phase of the first step starts one half period before its hold
+    first = steps[0][0] - period  # the sampling phase of the first step starts one half period before its hold
     window = _last_periods(edges, first)
     means = period_means(t, tail, edges[edges <= window[-1]])
     itail = float(np.mean(means[-10:]))
@@ -258,6 +269,98 @@ def vrefstep(folder):
     means = period_means(t, np.abs(plot["i(vsst)"]), edges)
     overshoot, step = overshoot_pct(edges[1:], means, float(steps[-1]))
     return {"overshoot_pct": overshoot, "step_pct": step}
+
+
+def last_exit(t, y, final, start, stop, band=1e-3):
+    """Time from start of the last exit of y from final +- band*|final| before stop."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    inside = (t >= start) & (t <= stop)
+    times, values = t[inside], y[inside]
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        raise MeasureError("the output starts inside the band: no step to time")
+    k = outside[-1]
+    if k == len(values) - 1:
+        raise MeasureError("the output is still outside the band at the end of the phase")
+    # the exit lies between the last point outside and the next, by linear interpolation
+    limit = final + np.sign(values[k] - final) * band * abs(final)
+    exit_time = times[k] + (limit - values[k]) / (values[k + 1] - values[k]) * (times[k + 1] - times[k])
+    return float(exit_time - start)
+
+
+def max_slope(t, y, start, stop, span=0.5e-9):
+    """The largest |dy/dt| over spans of the given length between start and stop."""
+    grid = np.arange(start, stop - span, span / 10)
+    if len(grid) < 2:
+        raise MeasureError("the interval is shorter than one span")
+    return float(np.max(np.abs(value_at(t, y, grid + span) - value_at(t, y, grid)) / span))
+
+
+def step_timing(folder):
+    """Time to 0.1% and slew rate of the held steps of a settle record.
+
+    Both are timed from P2's rise; the band lies about the step's own held value (Vod EDGE_GUARD
+    before P2's fall). The slew rate is the largest slope over 0.5 ns in the first 10 ns."""
+    plot = _plot(folder, "settle")
+    t = plot.scale
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    steps, _, edges, period = _held_steps(plot)
+    times, slopes = [], []
+    for _, up, down in steps:
+        final = float(value_at(t, vod, down - EDGE_GUARD))
+        times.append(last_exit(t, vod, final, up, down - EDGE_GUARD))
+        slopes.append(max_slope(t, vod, up, up + 10e-9))
+    first = steps[0][0] - period
+    window = _last_periods(edges, first)
+    itail = integral(t, np.abs(plot["i(vsst)"]), window[0], window[-1]) / (window[-1] - window[0])
+    return {
+        "t_settle_ns": 1e9 * worst(times, "max"),
+        "sr_v_per_us": 1e-6 * worst(slopes, "min"),
+        "itail_step_ua": 1e6 * itail,
+    }
+
+
+def lag_time(times, means, t_switch, settle_windows=10, before_windows=5):
+    """Time after a switch for the remaining change to fall to 1/e of the whole change.
+
+    times are the window ends; the initial value is the mean of the windows before the switch and
+    the final one the mean of the last windows, which must agree within 0.5% with the ones before."""
+    times, means = np.asarray(times, float), np.asarray(means, float)
+    before = means[times <= t_switch][-before_windows:]
+    after_times, after = times[times > t_switch], means[times > t_switch]
+    if len(before) < before_windows or len(after) < 2 * settle_windows:
+        raise MeasureError("too few windows before or after the switch")
+    initial = float(np.mean(before))
+    final = float(np.mean(after[-settle_windows:]))
+    earlier = float(np.mean(after[-2 * settle_windows:-settle_windows]))
+    if abs(final - earlier) > 0.005 * abs(final):
+        raise MeasureError(f"the current still moves by {100 * (final - earlier) / final:.3g}% at the end")
+    if abs(final - initial) < 0.5 * abs(final):
+        raise MeasureError(f"the current moved from {initial:g} to {final:g} A: not a change of speed")
+    remaining = (after - final) / (initial - final)
+    below = np.nonzero(remaining <= np.exp(-1))[0]
+    if len(below) == 0:
+        raise MeasureError("the current never comes within 1/e of its change")
+    k = below[0]
+    if k == 0:
+        return float(after_times[0] - t_switch)
+    fraction = (remaining[k - 1] - np.exp(-1)) / (remaining[k - 1] - remaining[k])
+    return float(after_times[k - 1] + fraction * (after_times[k] - after_times[k - 1]) - t_switch)
+
+
+def speed_change(folder, window=200e-9):
+    """The reference's lag after each change of speed, from 200 ns window means of IREF."""
+    plot = _plot(folder, "speed_change")
+    t = plot.scale
+    current = np.abs(plot["i(vl)"])
+    switches = np.concatenate((crossings(t, plot["v(sel)"], 0.5, False), crossings(t, plot["v(sel)"], 0.5, True)))
+    if len(switches) != 2 or switches[0] > switches[1]:
+        raise MeasureError(f"expected a change to 5 MS/s and one back, found switches at {switches}")
+    edges = np.arange(0.0, t[-1], window)
+    ends, means = edges[1:], period_means(t, current, edges)
+    slow = lag_time(ends[ends <= switches[1]], means[ends <= switches[1]], switches[0])
+    fast = lag_time(ends, means, switches[1])
+    return {"tau_slow_us": 1e6 * slow, "tau_fast_us": 1e6 * fast}
 
 
 BENCHES = {"settle": settle, "tail": tail, "vrefstep": vrefstep}

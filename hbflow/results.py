@@ -55,12 +55,15 @@ def _source(folder, figure, fallback):
     bench, name = figure.split(".", 1)
     if name == "area_um2":
         return f"layout of {bench}"
+    if bench == "ctrl":
+        return "logic in Icarus, around the model"
+    if bench == "ctrl_flow":
+        return "hb_ctrl after the OpenROAD flow"
     for cells in sorted((Path(folder) / "spec" / bench).glob("*/cells.spice")):
         drawn = [line[2:].split(",")[0] for line in cells.read_text(errors="replace").splitlines()
                  if line.startswith("* ") and line.endswith("extracted by Magic")]
-        if drawn:
-            return "extracted " + " ".join(sorted(drawn)) + ", schematic others"
-        return "schematic"
+        netlists = "extracted " + " ".join(sorted(drawn)) + ", schematic others" if drawn else "schematic"
+        return f"model, fitted from the {netlists}" if bench == "model" else netlists
     return fallback
 
 

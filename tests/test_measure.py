@@ -157,3 +157,44 @@ def test_reader_takes_real_ngspice_output(tmp_path):
     gain = np.abs(ac["v(b)"])
     corner = np.interp(0.5 ** 0.5, gain[::-1], np.real(ac.scale)[::-1])
     assert corner == pytest.approx(1 / (2 * np.pi * 1e3 * 1e-9), rel=0.05)
+
+
+def test_time_to_a_tenth_of_a_percent_of_known_tau(cases):
+    folder, _ = cases
+    for case, tau in (("settle_tau_x2", 3e-9), ("settle_tau_x4", 6e-9)):
+        got = measure.step_timing(folder / case)
+        assert got["t_settle_ns"] == pytest.approx(1e9 * tau * np.log(1000), rel=0.01), case
+        assert got["itail_step_ua"] == pytest.approx(160, rel=0.01)
+
+
+def test_slowest_step_time_is_picked_in_both_orders(cases):
+    folder, _ = cases
+    for case in ("settle_slow_rise", "settle_slow_fall"):
+        assert measure.step_timing(folder / case)["t_settle_ns"] == pytest.approx(4 * np.log(1000), rel=0.01), case
+
+
+def test_slew_rate_is_the_steepest_slope(cases):
+    folder, _ = cases
+    # A step of 0.4 V as 1 - exp(-t/3 ns): its steepest 0.5 ns is the first, read here on points
+    # 0.25 ns apart; twice the tau halves it.
+    expected = 0.4 * (1 - np.exp(-0.5 / 3)) / 0.5e-9 * 1e-6
+    fast = measure.step_timing(folder / "settle_tau_x2")["sr_v_per_us"]
+    slow = measure.step_timing(folder / "settle_tau_x4")["sr_v_per_us"]
+    assert fast == pytest.approx(expected, rel=0.1)
+    assert fast / slow == pytest.approx((1 - np.exp(-0.5 / 3)) / (1 - np.exp(-0.5 / 6)), rel=0.1)
+
+
+@pytest.mark.parametrize("initial, final", [(10e-6, 2.5e-6), (2.5e-6, 10e-6)])
+def test_lag_of_a_known_exponential_both_ways(initial, final):
+    tau, switch = 2e-6, 5e-6
+    ends = np.arange(1, 201) * 0.2e-6
+    means = np.where(ends <= switch, initial, final + (initial - final) * np.exp(-(ends - switch) / tau))
+    assert measure.lag_time(ends, means, switch) == pytest.approx(tau, rel=0.01)
+    assert measure.lag_time(ends, means, switch) != pytest.approx(2 * tau, rel=0.2)
+
+
+def test_lag_of_a_current_still_moving_is_refused():
+    ends = np.arange(1, 61) * 0.2e-6
+    means = np.where(ends <= 5e-6, 10e-6, 2.5e-6 + 7.5e-6 * np.exp(-(ends - 5e-6) / 5e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.lag_time(ends, means, 5e-6)

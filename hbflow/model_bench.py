@@ -1,0 +1,176 @@
+"""The command bench `model`: block runs of the transistor netlists, the fit, and the model's figures.
+
+At every corner the loop deck runs once (a short transient of the reference copy for the bias,
+the loaded OTA's static transfer and the loop's AC) and the model runs a coherent sine record
+(sfdr_db). At tt the settle deck and the speed-change deck run beside it, and the model's time to
+0.1% is set against the transistors' (t_settle_error_pct). Elsewhere the load and the reference's
+lag come from the tt parameter file, model/params_tt.txt.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+from . import model as hbmodel
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE_PARAMS = ROOT / "model" / "params_tt.txt"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A block run or a model run failed."""
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def write_deck(body, folder, name, vdd, fclk, header, netlist):
+    """The deck body behind the corner's header and netlist, as signoff builds its own decks.
+
+    Includes of cells that the netlist defines are dropped; the others point into the project."""
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = Path(body).read_text().splitlines()
+    out = [lines[0], f".include {header}", f".param vdd={vdd}", f".param fclk={fclk}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line, re.I)
+        if match:
+            path = match.group(1)
+            if Path(path).stem in cells:
+                continue
+            line = f".include {ROOT / path}"
+        out.append(line)
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck
+
+
+def run_deck(deck, folder):
+    """ngspice in batch mode; an error line or a non-zero exit fails the bench."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if code != 0 or errors:
+        raise BenchError(f"{deck.name}: ngspice exit {code}; {errors[:3]}")
+    return text
+
+
+def figures(text):
+    """The `name = number` lines of a log (the last of each name)."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def transfer(folder):
+    """The OTA's swept transfer as two columns (Vout, Vid), from the loop deck's two open-loop half sweeps.
+
+    The tails where the output has clipped (|Vout| over 0.65 V) are left out; what remains must
+    rise with Vid, reach +-0.4 V and have no gap over 0.05 V."""
+    rows = []
+    for name in ("transfer_down.txt", "transfer_up.txt"):
+        path = Path(folder) / name
+        if not path.exists():
+            raise BenchError(f"{path} was not written")
+        lines = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+        if len(lines) < 10 or any(len(line) != 3 for line in lines):
+            raise BenchError(f"{path}: expected three columns and at least ten rows")
+        rows.extend(lines)
+    table = np.array(rows, float)
+    vid, vout = table[:, 2], table[:, 1]
+    _, unique = np.unique(vid, return_index=True)
+    vid, vout = vid[unique], vout[unique]
+    inside = np.abs(vout) <= 0.65
+    vid, vout = vid[inside], vout[inside]
+    if len(vout) < 10 or np.any(np.diff(vout) <= 0):
+        raise BenchError(f"{folder}: the output does not rise with the input over the {len(vout)} points inside 0.65 V")
+    if vout[0] > -0.4 or vout[-1] < 0.4 or np.max(np.diff(vout)) > 0.05:
+        raise BenchError(f"{folder}: the sweep reaches {vout[0]:.3f} to {vout[-1]:.3f} V, "
+                         f"with gaps up to {np.max(np.diff(vout)):.3f} V")
+    out = Path(folder) / "ota_transfer.txt"
+    np.savetxt(out, np.column_stack((vout, vid)), fmt="%.9e")
+    return out
+
+
+def block_runs(folder, corner, vdd, fclk, header, netlist):
+    """The transistor runs of this corner, in parallel, and their figures for the fit."""
+    decks = {"loop": ROOT / "benches" / "loop.sp"}
+    if corner == "tt":
+        decks["settle"] = ROOT / "benches" / "settle.sp"
+        decks["speed_change"] = ROOT / "benches" / "speed_change.sp"
+    paths = {name: write_deck(body, folder, name, vdd, fclk, header, netlist) for name, body in decks.items()}
+    with ThreadPoolExecutor(len(paths)) as pool:
+        logs = dict(zip(paths, pool.map(lambda path: run_deck(path, folder), paths.values())))
+    loop = figures(logs["loop"])
+    missing = [name for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua") if name not in loop]
+    if missing:
+        raise BenchError(f"the loop deck printed no {', '.join(missing)}")
+    measured = {name: loop[name] for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua")}
+    if corner == "tt":
+        measured.update(measure.step_timing(folder))
+        measured.update(measure.speed_change(folder))
+    return measured, transfer(folder)
+
+
+def python(*args, folder):
+    result = subprocess.run([sys.executable, *args], cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / f"{args[1].split('.')[-1]}_{args[2] if len(args) > 2 else ''}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(args[:3])}: {result.stderr.strip()[-400:]}")
+    return figures(result.stdout)
+
+
+def main():
+    folder = Path(_environment("SIGNOFF_DIR"))
+    corner = _environment("SIGNOFF_CORNER")
+    vdd = float(_environment("SIGNOFF_VDD"))
+    fclk = float(_environment("SIGNOFF_FCLK"))
+    header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
+
+    measured, table = block_runs(folder, corner, vdd, fclk, header, netlist)
+    (folder / "measured.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in measured.items()))
+    for name, value in measured.items():
+        print(f"{name} = {value:.6g}")
+
+    params = folder / "params.txt"
+    fit = ["-m", "hbflow.fit", "--corner", corner, "--fclk", repr(fclk), "--measured", str(folder / "measured.txt"),
+           "--transfer", str(table), "--out", str(params)]
+    if corner != "tt":
+        fit += ["--base", str(BASE_PARAMS)]
+    python(*fit, folder=folder)
+
+    sine = python("-m", "hbflow.model", "sine", str(params), str(folder), folder=folder)
+    if "sfdr_db" not in sine:
+        raise BenchError("the model's sine record printed no sfdr_db")
+    print(f"sfdr_db = {sine['sfdr_db']:.6g}")
+
+    if corner == "tt":
+        step = python("-m", "hbflow.model", "step", str(params), str(folder), folder=folder)
+        if "t_settle_ns" not in step:
+            raise BenchError("the model's step printed no t_settle_ns")
+        model, transistor = step["t_settle_ns"], measured["t_settle_ns"]
+        print(f"t_settle_model_ns = {model:.6g}")
+        print(f"t_settle_error_pct = {hbmodel.t_settle_error_pct(model, transistor):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, raw.RawError, OSError) as error:
+        sys.exit(f"error: model: {error}")

@@ -242,3 +242,23 @@ run or bench that showed them.
 - Fix: one copy run twice in one deck (20 MS/s, then alterparam and reset, 5 MS/s); a run keeps
   its mismatch sample across the two, so the ratio is one circuit's. 4.3 minutes at tt, ratio
   3.972 (`signoff sim ... tail --corner tt`).
+
+## Model
+
+### loop: the OTA's transfer read as noise
+- What: the first transfer sweep of the loop deck (the model bench at tt) held the stage's DC loop
+  closed and forced the output apart; it read Vid 4.6e-5 V at Vout = 0.02 V and 7.8e-6 V at
+  0.03 V, so the fit found a gain of the wrong sign and stopped.
+- Cause: Vid is microvolts between two nodes near 0.9 V, solved to the transient's tolerances
+  (reltol 1e-3). Tightened to reltol 1e-6 the sweep stopped part-way under signoff's ngspice
+  settings (ngbehavior=hsa); with gmin 1e-10 S it finished, but 46 of 122 points at tt held Vid
+  of 0.2-0.3 V, another DC solution of the held stage found by gmin and source stepping, and the
+  model printed SFDR 12.5 dB and a settling time of 523 ns against 9.5 ns on the transistors. At
+  ff_hot the sweep still stopped.
+- Fix: the sweep opens the differential DC loop and drives the OTA's input itself, from 0 V to
+  +-1 mV in 4 uV steps, so Vid is the source's own value and only the output, tenths of a volt,
+  is solved. At the transient's tolerances it reads Vid within 0.25% of the same sweep at reltol
+  1e-5 and vntol 1e-9 at tt (0.4 V: 1.2766e-4 against 1.2772e-4 V), which needed gmin stepping
+  at every point and took four times as long. The model bench keeps the points
+  inside +-0.65 V, where the output has not clipped, and stops unless they rise with Vid, reach
+  +-0.4 V and leave no gap over 0.05 V.
