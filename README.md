@@ -114,6 +114,12 @@ record (sfdr_db). At tt it also runs the settle deck and the speed_change deck, 
 model's time to 0.1% with the transistors' (t_settle_error_pct). Away from tt the load and the
 lag come from model/params_tt.txt, which `make model-params` generates from the bench at tt.
 
+Outside CI, `make harmonics` runs a 64-sample coherent sine record of the stage at tt (0.38 V peak
+differential output, 5 cycles, extracted core with the other blocks schematic) and the model on the
+same record. In the run of 2026-12-24 the transistors gave HD3 = -100.2 dBc and the model
+-101.1 dBc; HD2 was -130.9 dBc on the transistors and below -200 dBc in the model, whose transfer
+is odd once its offset is removed.
+
 ## Mode logic
 
 logic/hb_ctrl.sv sets SPD from the ADC's speed request and raises READY once the bias has
