@@ -9,8 +9,9 @@ clock and the MIM capacitors' process: an amplify phase holds the same number of
 20 and 5 MS/s. It must settle to 0.1% at both speeds at every corner (1.62-1.98 V, -40 to 85 C)
 and in mismatch. The stage is hand-written SPICE at transistor level; its core (the OTA, the CMFB
 and the cascode bias generator) is drawn in Magic from the kit's device generators, and every
-stage bench simulates the core's C-only extraction. The real-number model, the mode logic and the
-datasheet are later work (signoff/pending).
+stage bench simulates the core's C-only extraction. A real-number model fitted from transistor
+runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a datasheet
+(doc/datasheet.md) complete the IP.
 
 ## Block diagram
 
@@ -157,7 +158,8 @@ and a 5% derate.
     make datasheet   doc/datasheet.md and its plots, from the last sign-off run and one loop run
 
 `.ci/run` installs what these use (numpy and pytest in build/venv; make, ngspice, Magic, Netgen
-and KLayout where they are missing), runs `make test`, prints signoff/pending and fails unless
+and KLayout where they are missing; Icarus Verilog 13, Yosys, OpenROAD and OpenROAD-flow-scripts
+come with the machine and are checked), runs `make test`, prints signoff/pending and fails unless
 every configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Pins
@@ -188,6 +190,7 @@ specification not built yet.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, generated from the sign-off run by `make datasheet`.
 - doc/failures.md: each design failure, its cause and its fix.
 - doc/design_review.rst: the review table: each finding, its failing case, severity, fix and the
   test or run that covers it.
