@@ -9,8 +9,8 @@ XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=5
 XM2 D2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ own instance: its own mismatch draw
 
 * NMOS cascodes
-XM3 OUTN VBN D1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm ro 80-100; short enough that the D1 pole stays near 10 beta GBW
-XM4 OUTP VBN D2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ as XM3
+XM3 OUTN VBN D1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ L = 0.75 for 66 dB at ff, 85 C, 1.62 V; the D1 pole stays above 9 beta GBW; 6 fingers keep the row width
+XM4 OUTP VBN D2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ as XM3
 
 * PMOS cascodes
 XM5 OUTN VBP P1 P1 sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ body on its own source: the loads keep 40 mV more Vsd at ss_cold

@@ -55,7 +55,7 @@ set nfet sky130::sky130_fd_pr__nfet_01v8
 set pfet sky130::sky130_fd_pr__pfet_01v8
 set nring {guard 1 botc 0 viagl 100 viagr 100}
 set unit [magic::gencell_makecell $nfet w 6 l 0.25 nf 2 guard 0]
-set ncascode [magic::gencell_makecell $nfet w 6 l 0.5 nf 8 guard 0 botc 0]
+set ncascode [magic::gencell_makecell $nfet w 8 l 0.75 nf 6 guard 0 botc 0]
 set tail [magic::gencell_makecell $nfet w 10 l 0.5 nf 16 guard 0 botc 0]
 set pcascode [magic::gencell_makecell $pfet w 10 l 0.5 nf 8 {*}$nring]
 set load [magic::gencell_makecell $pfet w 10 l 1 nf 8 {*}$nring]
@@ -64,8 +64,8 @@ load hb_ota
 # row heights
 set tail_y 0
 set pair_y {9.5 19.3}
-set cascode_y 29.1
-set ring_top [expr {$cascode_y + 4.2}]
+set cascode_y 30.1
+set ring_top [expr {$cascode_y + 5.2}]
 set pcascode_y [expr {$ring_top + 7.2}]
 set load_y [expr {$pcascode_y + 13.2}]
 
@@ -151,7 +151,7 @@ foreach name {INP INN} {
 place XM3 $ncascode -3.6 $cascode_y
 place XM4 $ncascode 3.6 $cascode_y
 foreach center {-3.6 3.6} {
-    stripes $center 8 0.79 [expr {$cascode_y - 2.3}] [expr {$cascode_y + 1.6}]
+    stripes $center 6 1.04 [expr {$cascode_y - 2.3}] [expr {$cascode_y + 1.6}]
 }
 rect m2 -6.9 [expr {$cascode_y - 2.7}] -0.3 [expr {$cascode_y - 1.9}]
 rect m2 0.3 [expr {$cascode_y - 2.7}] 6.94 [expr {$cascode_y - 1.9}]
@@ -162,9 +162,9 @@ foreach net {D1 D2} {
     via via2 $x [expr {$cascode_y - 2.3}]
     rect m3 [expr {$x - 0.2}] [expr {[lindex $pair_y 0] - 1.3}] [expr {$x + 0.2}] [expr {$cascode_y - 1.9}]
 }
-rect m1 -6.8 [expr {$cascode_y + 3.005}] 6.8 [expr {$cascode_y + 3.235}]
-via via1 -6.6 [expr {$cascode_y + 3.12}] h
-rect m2 -8.6 [expr {$cascode_y + 2.93}] -6.4 [expr {$cascode_y + 3.31}]
+rect m1 -6.8 [expr {$cascode_y + 4.005}] 6.8 [expr {$cascode_y + 4.235}]
+via via1 -6.6 [expr {$cascode_y + 4.12}] h
+rect m2 -8.6 [expr {$cascode_y + 3.93}] -6.4 [expr {$cascode_y + 4.31}]
 
 ring -7.8 [expr {$tail_y - 6.2}] 7.8 $ring_top
 
@@ -215,7 +215,7 @@ pin OUTP 3 m3 3.4 $ring_top 3.8 [expr {$ring_top + 0.4}]
 pin OUTN 4 m3 -3.8 $ring_top -3.4 [expr {$ring_top + 0.4}]
 pin VCMFB 5 m2 -12.2 [expr {$load_y + 4.95}] -11.8 [expr {$load_y + 5.33}]
 pin VBT 6 m2 -8.6 [expr {$tail_y + 4.93}] -8.2 [expr {$tail_y + 5.31}]
-pin VBN 7 m2 -8.6 [expr {$cascode_y + 2.93}] -8.2 [expr {$cascode_y + 3.31}]
+pin VBN 7 m2 -8.6 [expr {$cascode_y + 3.93}] -8.2 [expr {$cascode_y + 4.31}]
 pin VBP 8 m2 -9.0 [expr {$pcascode_y + 4.95}] -8.6 [expr {$pcascode_y + 5.33}]
 pin VDDA 9 m2 -11.7 [expr {$load_y + 3.0}] -11.3 [expr {$load_y + 4.0}]
 pin VSST 10 m2 -8.6 [expr {$tail_y - 4.6}] -8.2 [expr {$tail_y - 3.6}]

@@ -117,9 +117,9 @@ lag come from model/params_tt.txt, which `make model-params` generates from the 
 
 Outside CI, `make harmonics` runs a 64-sample coherent sine record of the stage at tt (0.38 V peak
 differential output, 5 cycles, extracted core with the other blocks schematic) and the model on the
-same record. In the run of 2026-12-24 the transistors gave HD3 = -100.2 dBc and the model
--101.1 dBc; HD2 was -130.9 dBc on the transistors and below -200 dBc in the model, whose transfer
-is odd once its offset is removed.
+same record. In the run of 2026-12-24 (23:35 UTC, NMOS cascodes at L = 0.75 um) the transistors
+gave HD3 = -100.4 dBc and the model -101.9 dBc; HD2 was -125.1 dBc on the transistors and below
+-200 dBc in the model, whose transfer is odd once its offset is removed.
 
 ## Mode logic
 

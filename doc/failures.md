@@ -16,6 +16,46 @@ run or bench that showed them.
   (bench loop, tt, 20 MS/s). The plan's 80/0.15 um was only a starting size (design review R5 asks
   for gm/ID = 20 as simulated, which this meets).
 
+### hb_ota: DC gain under 66 dB at ff, 85 C, 1.62 V (met by a longer NMOS cascode)
+- What: 65.92 dB at the crossing ff, 85 C, 1.62 V, 5 MS/s (bench ota on the schematic, `signoff
+  sim signoff/housebias.toml ota --schematic --corner ff_hot --at vdd=1.62 --at fclk=5e6`), and
+  65.58 and 65.89 dB in the loop at ss_hot, 5 and 20 MS/s (bench loop, extracted core, `signoff
+  sim ... loop --corner ss_hot --at fclk=5e6,20e6`), against the 66 dB of the OTA's budget.
+- Cause: the NMOS side's output resistance (gm3 ro3 ro1, with the pair at L = 0.25 um) is the
+  lower of the two; the PMOS side has more to spare.
+- Attempt 1: loads 120/1.5 um: 66.02 dB, with the output common mode 14.7 mV off, since the
+  loads no longer match hb_cbias's replica (same bench and corner). Not kept.
+- Attempt 2: PMOS cascodes 120/0.75 um: 66.07 dB, least margin 65.7 mV. Not kept.
+- Attempt 3: NMOS cascodes 72/0.75 um: 68.50 dB, but the D1 pole fell from 322 to 190 MHz;
+  48/0.75 um: 68.04 dB with the pole at 240 MHz (same bench and corner).
+- Fix: NMOS cascodes 48/0.75 um, 6 fingers of 8 um, so that the drawn row keeps its width (the
+  cell grows 2 um in height). Bench ota, schematic, at the crossing: 67.77 dB. Bench loop,
+  extracted core, ss_hot: 67.16 dB at 5 MS/s and 67.56 dB at 20 MS/s, phase margin 84.5 and
+  83.8 deg (85.8 and 85.6 before), crossover 82.7 MHz at 20 MS/s (83.3 before). hb_ota's own
+  configuration (`signoff run signoff/hb_ota.toml`): zero DRC errors, LVS match, its fault caught.
+
+### hb_ota: feedback factor and loop crossover under the plan (three attempts, listed)
+- What: in the loop on the extracted core the feedback factor is 0.4385-0.453 over the corners
+  against the plan's 0.45, and the crossover at ss_hot, 20 MS/s, is 83.2 MHz (closed-loop time
+  constant 1.91 ns) against the plan's worst 1.8 ns (88 MHz) (bench loop, signoff run). settle_20M
+  and settle_5M hold with over 90% margin.
+- Cause: beta = Cf/(Cs + Cf + Cp) = 0.5/(1 + Cp) with Cp in pF, so 0.441 is 0.134 pF on each
+  summing node: the pair's 89-93 fF (bench ota), the switches' junctions and, on the extracted
+  core, its wiring (schematic 0.4449, extracted 0.4405, the same corner). The pair's W and L set
+  its input capacitance and its gm (crossover = beta gm / 2 pi CL,eff), and its L the gain.
+- Attempts, bench loop on the schematic at ss_hot, 20 MS/s (`signoff sim signoff/housebias.toml
+  loop --schematic --corner ss_hot --at fclk=20e6`), with the NMOS cascodes at 48/0.75 um; the
+  kept pair, 48/0.25 um, gives beta 0.4449, 86.5 MHz and 67.85 dB there.
+- Attempt 1: pair 48/0.2 um: beta 0.4505, 87.6 MHz, 65.6 dB in the loop and 64.86 dB at the
+  crossing ff, 85 C, 1.62 V, 5 MS/s (bench ota on the schematic). Not kept.
+- Attempt 2: pair 40/0.2 um: beta 0.4565, 86.5 MHz, 65.6 dB in the loop and 64.87 dB at the
+  crossing; pair 40/0.25 um (bench ota alone): input capacitance 75.5 against 90.5 fF, but gm
+  1.359 against 1.409 mS at ss_hot, 20 MS/s, so the crossover falls. Not kept.
+- Attempt 3: pair 40/0.2 um with the NMOS cascodes at L = 1 um: 65.78 dB at the crossing (bench
+  ota), still under 66 dB. Not kept.
+- Outcome: every pair that lifts beta or the crossover costs the 66 dB gain budget; both stay in
+  signoff/pending with these attempts and their worst figures from the signoff run.
+
 ### hb_cbias: cascode and tail headroom lost at the corners
 - What: the NMOS cascode had -14 mV of Vds - Vdsat at ss_hot, 20 MS/s, and the tail 49 mV at
   ss_cold, 5 MS/s (bench ota).
@@ -82,6 +122,24 @@ run or bench that showed them.
   ss_cold miss is met, and in 20.0001 us at ff_hot, 5 MS/s, the end of its 100th period: the row
   startup misses there by the band's resolution and stands in signoff/pending. The approach left
   for after the whole specification, Cc off VG while the start-up holds it, stands.
+
+### hb_scref: reference loop phase margin under 60 deg at 5 MS/s (three attempts, listed)
+- What: 53.96 deg at ff_cold, 5 MS/s (bench scref_loop, `signoff sim signoff/housebias.toml
+  scref_loop --corner ff_cold --at fclk=5e6`; crossover 148 kHz) and 49.3 deg at the crossing
+  ss, -40 C, 1.62 V, res and cap low (make crossings), against the plan's 60 deg. The binding
+  row, tail_overshoot, holds at every corner.
+- Cause: at 5 MS/s the node X is 1/(C1 Fclk) = 200 kohm on C2 = 2 pF, a pole near 0.4 MHz,
+  under three times the crossover, which rises as the degeneration resistor falls at ff and cold.
+- Attempt 1: C2 1.5 pF: 57.5 deg (same bench and corner). Not kept.
+- Attempt 2: C2 1.0 pF: 61.6 deg, but IREF rose 6% (2.326 against 2.195 uA), since C2 sets the
+  sawtooth at X that MO's 9 of 10 fingers are sized for. Not kept.
+- Attempt 3: RDEG 3.0 Mohm: 60.1 deg at ff_cold (crossover 122 kHz) and 55.5 deg at the
+  crossing, with the reference's own start-up at ff_hot, 5 MS/s, 21.6 us against the 20 us of
+  row ref_startup (20.0 us with 2.3 Mohm, same bench). RDEG 4.1 Mohm: 66.6 and 61.9 deg, and
+  24.4 us. Not kept.
+- Outcome: the margin trades directly against the start-up at ff_hot, 5 MS/s, which is at its
+  limit; listed in signoff/pending with these attempts. The next approach is the start-up
+  row's (Cc off VG while the start-up holds it), after the whole specification is built.
 
 ### hb_scref: SPD scaled the start-up preset
 - What: the preset sink was 1.5 I(MA) at SPD = 0 and 6 I(MA) at SPD = 1, and the specification
