@@ -101,7 +101,8 @@ Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
 .csparam vddv={vdd}
 .csparam chunk={max(0.5u,5*tper)}
-.tran 0.5n 30u
+* The run reaches a whole microsecond past the last check, which pauses inside it, never at its end.
+.tran 0.5n 31u
 
 * The extracted core's operating point needs a start near its solution: without one the Newton
 * solve fails and the fallback ends off DC (Vocm 0.28-0.88 V low at tt, 17 mV low at ss, -40 C,
@@ -115,12 +116,12 @@ Bfclk nfclk 0 v={fclk}
 * reference transient
 * It runs until the copy's start-up has released and the means of IREF over its last three chunks
 * of at least 0.5 us and five periods lie within 0.1% of each other, or to 30 us (1.5 times the
-* start-up limit); IREF is the mean of the last chunk.
+* start-up limit); IREF is the mean of the last chunk, and a copy still held is named in the log.
 save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
 let tcheck = 4e-6
 stop when time = $&tcheck
 run
-while tcheck lt 30e-6
+while tcheck lt 30e-6 - chunk/2
   let points = length(time)
   let tnow = time[points - 1]
   let ta = tnow - 3*chunk
@@ -142,8 +143,14 @@ while tcheck lt 30e-6
   stop when time = $&tcheck
   resume
 end
+* No stop condition of the transient outlives it, to interrupt the analyses below.
+delete all
 let points = length(time)
 let tnow = time[points - 1]
+meas tran heldend find v(xrefc.d) at=$&tnow > /dev/null
+if heldend ge vddv/2
+  echo reference copy still held by its start-up at the end of its transient: IREF is its preset's
+end
 let tfrom = tnow - chunk
 let tguess = tnow - 0.1e-6
 meas tran iref_tran avg i(virefc) from=$&tfrom to=$&tnow

@@ -47,7 +47,8 @@ Rsc xac.x 0 {1/(2*carm*fclk)}
 .csparam tstop={tstop}
 .csparam tper={tper}
 .csparam fclkv={fclk}
-.save i(vlt) v(xac.x)
+.csparam vddv={vdd}
+.save i(vlt) v(xac.x) v(xtr.d)
 
 .control
 * loop gain, copy xac
@@ -88,6 +89,19 @@ end
 let dtl = tper/400
 let tmx = tper/50
 tran $&dtl $&tstop 0 $&tmx
+* The start-up hold must have released (D low at the end): IREF settled under the preset alone is
+* not a start-up, and then no startup_us is printed.
+let dend = v(xtr.d)[length(v(xtr.d)) - 1]
+set refreleased = 0
+let dhalf = vddv/2
+if dend lt dhalf
+  meas tran ref_release_s when v(xtr.d)=$&dhalf fall=last
+  let ref_release_us = ref_release_s*1e6
+  print ref_release_us
+  set refreleased = 1
+else
+  echo the start-up hold has not released by the end of the run
+end
 linearize i(vlt)
 let dtl = tper/400
 let ii = i(vlt)
@@ -115,11 +129,11 @@ let seg = ii[(kmax-10)*npp,kmax*npp]
 let ripple_pct = 100*(vecmax(seg) - vecmin(seg))/ifin
 print iref_ua
 print ripple_pct
-if kbad < kmax - 10
+if kbad < kmax - 10 and $refreleased eq 1
   let startup_us = kbad*tper*1e6
   print startup_us
 else
-  echo not settled within the run: no startup_us
+  echo not settled or not released within the run: no startup_us
 end
 .endc
 .end

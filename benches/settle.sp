@@ -144,6 +144,6 @@ end
 let tend = tstep + 22.25*tper
 stop when time = $&tend
 resume
-write settle.raw v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm)
+write settle.raw v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm) v(xdut.xref.d)
 .endc
 .end

@@ -68,9 +68,12 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - Case 1
      - Start-up budget ignored the error amplifier's slewing.
      - high
-     - Release when X is within 40-55 mV of VREF, degenerated first stage that does not slew;
-       one preset sink of 4 I(MA) at both speeds (F4).
-     - Project row ref_startup (scref_loop, every corner, both speeds).
+     - Release when X is within 70-100 mV of VREF, with half the R sink (40-55 mV held the preset
+       for good at ff, -40 C, res and cap high, 20 MS/s), degenerated first stage that does not
+       slew; one preset sink of 4 I(MA) at both speeds (F4). 20.05 us at ff, -40 C, 1.62 V, res
+       and cap high, 20 MS/s: listed in signoff/pending.
+     - Project row ref_startup (scref_loop, every corner, both speeds), which prints no start-up
+       unless the hold has released; the same crossing in make crossings.
    * - M1
      - READY stayed high across a speed change: samples marked valid while the tail still lags
        (about 1.2% at 5 to 20 MS/s); a 125-cycle count ran out early on 20 MHz edges.

@@ -212,6 +212,11 @@ def settle(folder):
     means = period_means(t, tail, edges[edges <= window[-1]])
     itail = float(np.mean(means[-10:]))
     try:
+        # A tail settled while the reference's start-up hold D is still high is the preset's, not
+        # the reference's: no start-up until D has fallen by the end of the window.
+        hold = float(value_at(t, plot["v(xdut.xref.d)"], window[-1]))
+        if hold >= 0.5 * float(value_at(t, plot["v(vdd)"], window[-1])):
+            raise MeasureError("the reference's start-up hold has not released by the end of the window")
         start_up = 1e6 * startup_time(edges[1:len(means) + 1], means, itail)
     except MeasureError as error:
         # The other figures stand; this one is not printed, so its row has no value and fails.

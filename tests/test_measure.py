@@ -98,6 +98,16 @@ def test_unsettled_tail_prints_no_start_up(cases):
     assert "startup_us not printed" in done.stderr
 
 
+def test_a_start_up_that_never_releases_prints_no_start_up(cases):
+    """A tail that settles while the reference's start-up hold stays high gives no start-up figure."""
+    folder, _ = cases
+    done = run_post("settle", folder / "settle_start_up_held")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert "startup_us" not in got and "error_pct" in got
+    assert "has not released" in done.stderr
+
+
 def test_truncated_raw_file_fails_clearly(cases):
     folder, _ = cases
     with pytest.raises(raw.RawError, match="truncated"):

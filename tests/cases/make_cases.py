@@ -31,7 +31,7 @@ EDGE_GUARD = 1e-9  # the reading point before P2's fall, as in hbflow.measure (t
 
 
 def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6,
-                p2_ring=False, kick=0.0):
+                p2_ring=False, kick=0.0, hold_stays=False):
     """A settle record: CLKB free-running, CLK held low for 21 phases after each of two sampled steps.
 
     In each held amplify phase Vod = Vfinal * (1 - exp(-(t - t2) / tau)) from the P2 rise t2, so the
@@ -40,7 +40,9 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
     rings at loose tolerances; the phase still ends at P2's fall. With kick (V), Vod jumps by kick
     at the end of each held phase, rising linearly from 0.3 ns before P2's fall starts to its end,
     as the phase-2 switches' turn-off moves charge while their gates start to fall; the error read
-    clear of that edge is the exponential's own. Returns the expected figures."""
+    clear of that edge is the exponential's own. The reference's start-up hold D falls at half the
+    record, or with hold_stays stays high throughout, as when the preset never lets go. Returns the
+    expected figures."""
     period = 1 / fclk
     total = settle_periods + 23
     t = np.linspace(0, total * period, total * POINTS_PER_PERIOD + 1)
@@ -79,11 +81,12 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
     # Tail: rises as 1 - exp(-t/tail_tau) from 0, with a small ripple at 2 fclk.
     tail = itail * (1 - np.exp(-t / tail_tau)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * t))
     supply = np.full_like(t, VDD)
+    hold = supply if hold_stays else np.where(t < t[-1] / 2, VDD, 0.0)
     names = ["time", "v(clk)", "v(clkb)", "v(p2)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsst)",
-             "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)", "i(vvcm)"]
-    kinds = ["time"] + ["voltage"] * 7 + ["current", "voltage", "current", "voltage", "current", "current"]
+             "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)", "i(vvcm)", "v(xdut.xref.d)"]
+    kinds = ["time"] + ["voltage"] * 7 + ["current", "voltage", "current", "voltage", "current", "current", "voltage"]
     data = np.column_stack([t, clk, clkb, p2, vcm + vin, vcm - vin, vcm + vod / 2, vcm - vod / 2, tail,
-                            supply, -40e-6 * np.ones_like(t), supply, -tail, 1e-6 * np.ones_like(t)])
+                            supply, -40e-6 * np.ones_like(t), supply, -tail, 1e-6 * np.ones_like(t), hold])
     raw.write(path, "Transient Analysis", names, kinds, data, title="settle case")
     expected_start = tail_tau * np.log(100)  # 1 - exp(-t/tail_tau) within 1%
     return {"error_rise_pct": 100 * np.exp(-length / tau_rise),
@@ -149,6 +152,7 @@ def make(folder):
         "settle_tail_unsettled": {"tail_tau": 1e-6},            # 1% needs 4.6 us; the record has 3 us
         "settle_p2_ring": {"tau_rise": 3e-9, "tau_fall": 3e-9, "p2_ring": True},  # P2 dips under 95% after its rise
         "settle_hold_kick": {"tau_rise": 3e-9, "tau_fall": 3e-9, "kick": 2e-4},  # 0.05% of Vod at the hold's end
+        "settle_start_up_held": {"hold_stays": True},                # the tail settles, but under the preset alone
     }.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)

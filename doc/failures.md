@@ -150,6 +150,44 @@ run or bench that showed them.
   3.5 I(MA) 21.25 us (ss_cold, 20 MS/s), 4 I(MA) 20.0 us (ff_hot, 5 MS/s). A stronger sink slews
   VG past the point X can follow at 5 MS/s; a weaker one leaves MR short at 20 MS/s. 4 I(MA) kept.
 
+### hb_scref: start-up hold never released at ff, -40 C, res and cap high, 20 MS/s
+- What: make crossings (2026-12-25) printed no loop figure at the crossing ff, -40 C, 1.98 V,
+  res and cap high, 20 MS/s: the loop deck's reference copy was still held by its start-up at
+  30 us, and the deck then stopped on an error, since its last check fell on the transient's end.
+  The scref_loop bench at the same point printed a start-up of 9.1 us and IREF 10.14 uA, about
+  10% under the 11.2 uA of the other crossings with cap high: its start-up figure timed IREF
+  settling to 1% of the value it ended at, which was the preset's. With the bench made to read
+  D, `signoff sim signoff/housebias.toml scref_loop --corner ff_hot --at temp=-40 --at
+  fclk=20e6` printed "the start-up hold has not released by the end of the run" (33 us). The
+  loop bench's own -40 C point at ff, 1.62 V, res and cap high showed the same in the next
+  crossings run (IREF 9.74 uA under the preset).
+- Cause, read from the nodes of a transient of the loop deck at 1.98 V (average over
+  15.5-16 us): X averaged 0.452 V, 48 mV under VREF, outside the release window of n Ut ln4
+  (about 36 mV at -40 C). IREF under the preset is 36 I(MA) at most and I(MA) is under the pair's
+  tail Is = 2 Ib; Ib is least at ff, cold and res high, and the IREF needed is largest with cap
+  high at 20 MS/s, so the preset settled at 0.86 Is with MB carrying too little to raise R
+  against MNC's I(MA)/4 and XMRK's sink.
+- Attempts, scref_loop at that point and at ss_cold and ff_hot, 5 MS/s (reference alone);
+  before them: never released there, 20.0 us at ff_hot and 19.6 us at ss_cold, 5 MS/s.
+- Attempt 1: tail Is = 3 Ib (XMST 12/2 um, 3 fingers): released at 8.9 us, start-up 16.25 us,
+  but 24.0 us at ss_cold and 20.4 us at ff_hot, 5 MS/s. Not kept.
+- Attempt 2: release at I(MB) > I(MA)/12 (XMNC 0.42/5 um for 0.5/2 um): released at 8.2 us,
+  start-up 14.1 us; 19.8 us at ss_cold and 20.0 us at ff_hot, 5 MS/s; 19.55 us at ss_cold,
+  20 MS/s. But at ff, -40 C, 1.62 V, res and cap high, 20 MS/s still never released (IREF
+  9.73 uA at 33 us).
+- Attempt 3: preset replica 6.4 um wide (MR carries 12.5 times the sink): released at 7.9 us,
+  start-up 14.0 us, but 20.2 us at ff_hot, 5 MS/s. Not kept.
+- Attempt 4: attempt 2 with XMRK's sink halved (0.42/16 um for 0.42/8 um): released at 7.4 us,
+  start-up 13.8 us at 1.98 V; at 1.62 V released at 14.4 us, start-up 20.05 us; 19.2 us at
+  ss_cold, 5 and 20 MS/s, and 20.0 us at ff_hot, 5 MS/s. Kept.
+- Fix: attempt 4 (its runs kept MNC's drain and source areas of the 0.5 um device; the committed
+  device has its own, 0.023 um2 less on R). The start-up at ff, -40 C, 1.62 V, res and cap high,
+  20 MS/s, 20.05 us, misses 20 us by one period and stands in signoff/pending. Benches
+  scref_loop and settle now print no start-up unless D has fallen by the end of their window;
+  the loop deck names a copy still held, clears its stop conditions after the reference
+  transient and ends that transient a microsecond past its last check (the check's sum of
+  chunks had landed on the end and paused the next AC analysis).
+
 ### hb_cmfb: common-mode law 40 mV off at ss_cold, 20 MS/s
 - What: the CMFB's law error was 42.9 mV on the schematic and 39.4 mV on the extracted layout at
   ss_cold, 20 MS/s (bench cmfb, row cmfb_law of its own configuration, at most 10 mV).
