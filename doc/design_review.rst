@@ -93,9 +93,10 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - A cascode slip fitted by the model too, so no row failed.
      - high
      - The fit refuses a parameter outside its window (DC gain, crossover, phase margin, tail
-       current, beta, load, lag) and no model figure is printed.
+       current, beta, load, lag); the count outside is printed as model.fit_outside, judged by
+       the project row model_fit at every corner, and no model figure is printed.
      - test_dc_gain_of_a_slipped_cascode_stops_the_fit and test_fit_windows; circuit fault
-       hb_scref_arm_quarter (tail current at half).
+       hb_scref_arm_quarter (tail current at half), caught by row model_fit.
    * - M4
      - A transistor step at every corner would cost 25-50 core-minutes for one gated figure.
      - medium

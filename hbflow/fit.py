@@ -40,6 +40,14 @@ class FitError(ValueError):
     """The runs do not give a parameter set, or a parameter lies outside its window."""
 
 
+class WindowError(FitError):
+    """Parameters outside their windows: the block is off its budget, the runs themselves are whole."""
+
+    def __init__(self, outside):
+        super().__init__("; ".join(outside))
+        self.count = len(outside)
+
+
 # inputs
 
 def read_measured(path):
@@ -195,7 +203,7 @@ def fit(corner, fclk, measured, transfer, base=None):
             window = f"at least {_quantity(low, unit)}" if high is None else f"{low:.4g} to {_quantity(high, unit)}"
             outside.append(f"{name} = {_quantity(value, unit)} is outside its window, {window}")
     if outside:
-        raise FitError("; ".join(outside))
+        raise WindowError(outside)
     return lines, (vout, vid), gain_db
 
 
@@ -249,8 +257,11 @@ def main(argv):
         if out.exists():
             out.unlink()
         print(f"hbflow.fit {arguments.corner}: {error}", file=sys.stderr)
+        if isinstance(error, WindowError):
+            print(f"fit_outside = {error.count}")
         return 1
     out.write_text(render(lines, transfer, gain_db, arguments.corner))
+    print("fit_outside = 0")
     return 0
 
 

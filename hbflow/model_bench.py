@@ -153,7 +153,19 @@ def main():
            "--transfer", str(table), "--out", str(params)]
     if corner != "tt":
         fit += ["--base", str(BASE_PARAMS)]
-    python(*fit, folder=folder)
+    # A refusal for parameters outside their windows is the block's fault (design review M3): its
+    # count is printed for row model_fit and no model figure follows. Any other refusal fails the bench.
+    result = subprocess.run([sys.executable, *fit], cwd=ROOT, capture_output=True, text=True)
+    (folder / "fit_.log").write_text(result.stdout + result.stderr)
+    outside = figures(result.stdout).get("fit_outside")
+    if outside is None:
+        raise BenchError(f"hbflow.fit printed no fit_outside: {result.stderr.strip()[-400:]}")
+    print(f"fit_outside = {outside:.6g}")
+    if result.returncode != 0:
+        if outside == 0:
+            raise BenchError(f"hbflow.fit: {result.stderr.strip()[-400:]}")
+        print(f"model: the fit refused the block, so no model figure: {result.stderr.strip()[-400:]}", file=sys.stderr)
+        return
 
     sine = python("-m", "hbflow.model", "sine", str(params), str(folder), folder=folder)
     if "sfdr_db" not in sine:

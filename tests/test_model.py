@@ -303,6 +303,7 @@ def test_dc_gain_of_a_slipped_cascode_stops_the_fit(tmp_path):
     done, out = run_fit(tmp_path, write_measured(tmp_path / "m.txt", MEASURED_TT), write_transfer(tmp_path / "t.txt", 560))
     assert done.returncode != 0
     assert "dc_gain_db = 54.96 dB" in done.stderr and "at least 60" in done.stderr
+    assert "fit_outside = 1" in done.stdout
     assert not out.exists()
 
 

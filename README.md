@@ -107,7 +107,8 @@ Vid(Vout) (which gives the static error and the distortion) at the slew rate Ita
 the error is large, and settles with the two poles of the loop's crossover and phase margin. The
 tail current follows the clock frequency through a first-order lag, the reference's lag after a
 change of speed. hbflow/fit.py takes each parameter from a transistor run at the same corner and
-refuses one outside its window, so that no model figure is printed for a broken block.
+refuses one outside its window, so that no model figure is printed for a broken block; the
+count outside is printed as model.fit_outside and judged by the project row model_fit.
 
 The command bench `model` runs, at every corner, the loop deck (a short transient of the reference
 for the bias, the loaded OTA's transfer sweep and the loop's AC) and the model's 4096-sample sine

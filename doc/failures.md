@@ -341,6 +341,16 @@ run or bench that showed them.
 
 ## Model
 
+### model: a refused fit was no catch of the planted reference fault
+- What: in the CI run of 2026-12-25 02:32 UTC, the faults check failed on hb_scref_arm_quarter
+  ("no item of spec:model_agreement went from pass to fail"): the fit refused the block (ugf_hz
+  54.6 MHz under 60 MHz, itail_fit_a 77.8 uA under 104 uA), the model bench exited with an error,
+  and signoff counts a run that gives no value as a crash, not as a failing row.
+- Cause: the fault was aimed at model_agreement, which a refused fit leaves without a value.
+- Fix: the fit prints the count of parameters outside their windows (fit_outside); the model
+  bench prints it and stops with no model figure when it is not zero, and the project row
+  model_fit (at most 0, every corner) judges it. The fault now names model_fit.
+
 ### loop: the OTA's transfer read as noise
 - What: the first transfer sweep of the loop deck (the model bench at tt) held the stage's DC loop
   closed and forced the output apart; it read Vid 4.6e-5 V at Vout = 0.02 V and 7.8e-6 V at
