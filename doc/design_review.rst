@@ -4,7 +4,7 @@ Design review
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
 review's case 1) and of the review of the first cut (F1-F7), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-`signoff run signoff/housebias.toml -j 8` of 2026-12-24 18:14 UTC; its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 03:33 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
@@ -23,7 +23,7 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - C2 = 2 pF, MR in weak inversion, slow two-stage Miller error amplifier on its own bias.
        ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.6 deg (ff_hot, 20 MS/s) in the signoff run; the
        plan's 60 deg at 5 MS/s is missed at ff_cold (pending reference_pm_5M), while the binding
-       overshoot row holds (7.75% worst, ss_cold, 5 MS/s).
+       overshoot row holds (8.26% worst, ss_cold, 5 MS/s).
      - Rows tail_overshoot and startup, every corner and both speeds; design bench scref_loop.
    * - R2
      - Transmission gates off near mid-supply at 1.62 V: 37.6 kohm at ss, -40 C.
@@ -49,8 +49,8 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - R5
      - IC = 0.1 gave gm/ID 26 and Cin 0.48 pF, beta 0.34.
      - medium
-     - Pair sized for gm/ID = 20 as simulated: 48/0.25 um, Cin 92 fF (schematic), 103.7 fF worst
-       extracted (ss_cold). beta 0.439-0.453 on the extracted core, under the plan's 0.45 at some
+     - Pair sized for gm/ID = 20 as simulated: 48/0.25 um, Cin 92 fF (schematic), 104.6 fF worst
+       extracted (ss_cold). beta 0.438-0.453 on the extracted core, under the plan's 0.45 at some
        corners (pending beta_budget); settling holds with its margin.
      - Bench ota (gmid_pair, schematic); row ota_cin of hb_ota's configuration (extracted); loop
        bench beta.
@@ -150,5 +150,7 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - F7
      - Start-up near the limit at more than one corner; ss_cold swung as the start-up re-engaged.
      - high
-     - F2-F4. In the signoff run startup prints at every corner and both speeds: 8.4-19.6 us, and 20.0001 us at ff_hot, 5 MS/s, missed by the band's one-period resolution (pending, with the ss_cold attempts); ref_startup 8.4-20.0 us, met.
+     - F2-F4, and the release window of case 1. In the signoff run startup prints at every
+       corner and both speeds: 8.0-19.4 us, and 20.2 us at ff_hot, 5 MS/s (pending, with the
+       attempts); ref_startup 7.8-20.0 us, met. Neither prints while the start-up hold is on.
      - Rows startup and ref_startup at every corner and both speeds.

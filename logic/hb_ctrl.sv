@@ -9,7 +9,7 @@ module hb_ctrl (
 );
 
   // The count covers the 16 CLKB cycles in which the ADC hands its clocks over plus 25 us at the
-  // new speed: the worst tail start-up of the sign-off run is 20.0 us (ff_hot, 5 MS/s).
+  // new speed: the worst tail start-up of the sign-off run is 20.2 us (ff_hot, 5 MS/s).
   localparam int unsigned COUNT_FAST = 500 + 16;  // 25 us at 20 MS/s
   localparam int unsigned COUNT_SLOW = 125 + 16;  // 25 us at 5 MS/s
 
