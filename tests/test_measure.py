@@ -88,24 +88,18 @@ def test_tail_start_up_and_supply_figures(cases):
     assert got["power_mw"] == pytest.approx(1.8 * 200e-6 * 1e3, rel=1e-3)
 
 
-def test_unsettled_tail_prints_no_start_up(cases):
-    """A tail still outside 1% at the end of the window gives no start-up figure; the others stand."""
+@pytest.mark.parametrize("case, reason", [
+    ("settle_tail_unsettled", "startup_us not printed"),  # the tail still outside 1% at the window's end
+    ("settle_start_up_held", "has not released"),         # settled, but while the start-up hold stays high
+])
+def test_no_start_up_printed_for_an_unfinished_start_up(cases, case, reason):
+    """No start-up figure for a tail that has not settled or a reference still held; the others stand."""
     folder, _ = cases
-    done = run_post("settle", folder / "settle_tail_unsettled")
+    done = run_post("settle", folder / case)
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
     assert "startup_us" not in got and "error_pct" in got
-    assert "startup_us not printed" in done.stderr
-
-
-def test_a_start_up_that_never_releases_prints_no_start_up(cases):
-    """A tail that settles while the reference's start-up hold stays high gives no start-up figure."""
-    folder, _ = cases
-    done = run_post("settle", folder / "settle_start_up_held")
-    assert done.returncode == 0, done.stderr
-    got = figures(done.stdout)
-    assert "startup_us" not in got and "error_pct" in got
-    assert "has not released" in done.stderr
+    assert reason in done.stderr
 
 
 def test_truncated_raw_file_fails_clearly(cases):
