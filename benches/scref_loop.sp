@@ -99,6 +99,7 @@ if dend lt dhalf
   let ref_release_us = ref_release_s*1e6
   print ref_release_us
   set refreleased = 1
+  set releasetime = "$&ref_release_s"
 else
   echo the start-up hold has not released by the end of the run
 end
@@ -129,6 +130,16 @@ let seg = ii[(kmax-10)*npp,kmax*npp]
 let ripple_pct = 100*(vecmax(seg) - vecmin(seg))/ifin
 print iref_ua
 print ripple_pct
+let peak_ratio = vecmax(means)/ifin
+print peak_ratio
+* the last whole period that ends before the hold lets go
+if $refreleased eq 1
+  let krel = floor($releasetime/tper)
+  if krel ge 1
+    let release_ratio = means[krel - 1]/ifin
+    print release_ratio
+  end
+end
 if kbad < kmax - 10 and $refreleased eq 1
   let startup_us = kbad*tper*1e6
   print startup_us

@@ -19,6 +19,7 @@ CROSSINGS = [
     ("ff_hot_lv_low", "ff_cold", {"temp": 85, "vdd": 1.62}, "ff, 85 C, 1.62 V, res and cap low"),
     ("ff_cold_high", "ff_hot", {"temp": -40}, "ff, -40 C, 1.98 V, res and cap high"),
     ("ss_cold_low", "ss_hot", {"temp": -40}, "ss, -40 C, 1.62 V, res and cap low"),
+    ("ff_cold_high_lv", "ff_hot", {"temp": -40, "vdd": 1.62}, "ff, -40 C, 1.62 V, res and cap high"),
 ]
 
 # bench, figure, side, bound, where the bound comes from; bench ota runs on the schematic
@@ -26,7 +27,10 @@ FIGURES = [
     ("bsw", "ron_max_ohm", "max", 200, "row bsw_ron"),
     ("nov", "gap_ns", "min", 0.4, "hb_nov's gap budget"),
     ("nov", "edge_ns", "max", 0.3, "hb_nov's edge budget"),
-    ("scref_loop", "startup_us", "max", 20, "row ref_startup"),
+    ("scref_loop", "startup_us", "max", 16, "start-up budget; row ref_startup: 20"),
+    ("scref_loop", "release_ratio", "min", 0.75, "current at release, budget"),
+    ("scref_loop", "release_ratio", "max", 1.25, "current at release, budget"),
+    ("scref_loop", "peak_ratio", "max", 2, "start-up peak, budget"),
     ("scref_loop", "ref_pm_deg", "min", 60, "reference loop budget"),
     ("cbias", "supply_ratio", "max", 4, "row cbias_supply"),
     ("cmfb", "law_error_mv", "max", 10, "row cmfb_law"),

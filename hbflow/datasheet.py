@@ -24,6 +24,7 @@ from . import measure, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/housebias.toml"
+PENDING = "signoff/pending"
 
 C1 = 1e-12
 VREF = 0.5
@@ -145,8 +146,24 @@ def stamp(path):
 
 
 def shown(path):
+    """A run folder by its path in the project it was made in: the nearest folder above it that holds
+    the project's configuration, so a run made in a clone of the project names the same path."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    for project in path.parents:
+        if (project / CONFIG).is_file():
+            return str(path.relative_to(project))
+    raise DatasheetError(f"{path} lies in no copy of the project (no {CONFIG} above it): the run cannot be named")
+
+
+def check_pending(items, pending):
+    """Every pending reason that the run's report quotes must still stand in the pending list, so a
+    datasheet is never generated from a run older than the last change of that list."""
+    reasons = {line.split(None, 1)[1].strip() for line in pending.splitlines()
+               if line.strip() and not line.startswith("#") and len(line.split(None, 1)) == 2}
+    for name, item in items.items():
+        if item.get("pending") and item["pending"].strip() not in reasons:
+            raise DatasheetError(f"row {name}: its pending reason in the run is no longer in {PENDING}, "
+                                 "which has changed since the sign-off run: rerun it before the datasheet")
 
 
 # places and margins
@@ -423,6 +440,7 @@ class Datasheet:
                 worst = worst_record(self.values[name], entry)["value"]
                 if not math.isclose(worst, figure, rel_tol=1e-6, abs_tol=1e-12):
                     raise DatasheetError(f"row {name}: values.csv's worst {worst:g} differs from the report's {figure:g}")
+        check_pending(items, (ROOT / PENDING).read_text())
         inputs = self.report.get("inputs", {})
         for name, digest in inputs.items():
             if name.startswith("design/"):

@@ -14,6 +14,8 @@ Definitions (the architecture, section Benches):
   clear of the clock edge, because the phase-2 switches start to move charge as P2 falls.
 - Start-up: from t = 0 (the start of the supply ramp) until the per-period mean of the tail
   current stays within 1% of its settled value (the mean of the last 10 periods before the steps).
+  Beside it, the largest per-period mean before the steps over the settled value, and the mean of
+  the last whole period before the reference's start-up hold lets go over the settled value.
 - Overshoot: 100 * (peak - final) / (final - initial) of the per-period tail current after a
   Vref step; a step whose tail moves by less than half the expected 5% is refused (R3), and one
   that moves by more than twice 5% is refused as a tail that had not settled before the step.
@@ -121,20 +123,32 @@ def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
     return 100.0 * (peak - final) / step, 100.0 * step / initial
 
 
+def release_time(t, hold, supply, before):
+    """The last fall of the start-up hold through half the supply before the time before."""
+    t, level = np.asarray(t, float), np.asarray(hold, float) - 0.5 * np.asarray(supply, float)
+    if value_at(t, level, before) >= 0:
+        raise MeasureError("the reference's start-up hold has not released by the end of the window")
+    falls = crossings(t[t <= before], level[t <= before], 0.0, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("the start-up hold never rose: no release to time")
+    return float(falls[-1])
+
+
+def release_ratio(ends, means, final, release):
+    """The mean of the last whole period that ends at or before release, over final."""
+    ends, means = np.asarray(ends, float), np.asarray(means, float)
+    before = np.nonzero(ends <= release)[0]
+    if len(before) == 0:
+        raise MeasureError("the hold let go before the first whole period")
+    return float(means[before[-1]]) / final
+
+
 def worst(values, limit="max"):
     """The worst of several values (corners, steps) against a limit of the given side."""
     values = [float(value) for value in values]
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite values to take the worst of")
     return max(values) if limit == "max" else min(values)
-
-
-def ripple_pct(t, y, start, stop):
-    """Peak-to-peak of y between start and stop, as % of its mean there."""
-    t, y = np.asarray(t, float), np.asarray(y, float)
-    inside = (t >= start) & (t <= stop)
-    mean = integral(t, y, start, stop) / (stop - start)
-    return 100.0 * float(np.ptp(y[inside])) / abs(mean)
 
 
 # ---------------------------------------------------------------- benches
@@ -211,17 +225,17 @@ def settle(folder):
     window = _last_periods(edges, first)
     means = period_means(t, tail, edges[edges <= window[-1]])
     itail = float(np.mean(means[-10:]))
+    ends = edges[1:len(means) + 1]
     try:
-        # A tail settled while the reference's start-up hold D is still high is the preset's, not
-        # the reference's: no start-up until D has fallen by the end of the window.
-        hold = float(value_at(t, plot["v(xdut.xref.d)"], window[-1]))
-        if hold >= 0.5 * float(value_at(t, plot["v(vdd)"], window[-1])):
-            raise MeasureError("the reference's start-up hold has not released by the end of the window")
-        start_up = 1e6 * startup_time(edges[1:len(means) + 1], means, itail)
+        # A tail settled while the reference's start-up hold D is still high is not the
+        # reference's own: no start-up figures until D has fallen by the end of the window.
+        release = release_time(t, plot["v(xdut.xref.d)"], plot["v(vdd)"], window[-1])
+        start_up = 1e6 * startup_time(ends, means, itail)
+        at_release = release_ratio(ends, means, itail, release)
     except MeasureError as error:
-        # The other figures stand; this one is not printed, so its row has no value and fails.
-        print(f"settle: startup_us not printed: {error}", file=sys.stderr)
-        start_up = None
+        # The other figures stand; these are not printed, so their rows have no value and fail.
+        print(f"settle: start-up figures not printed: {error}", file=sys.stderr)
+        start_up = at_release = None
     supply = -(plot["v(vdd)"] * plot["i(vdd)"] + plot["v(vdda)"] * plot["i(vdda)"])
     power = integral(t, supply, window[0], window[-1]) / (window[-1] - window[0])
     ivcm = integral(t, plot["i(vvcm)"], window[0], window[-1]) / (window[-1] - window[0])
@@ -233,7 +247,8 @@ def settle(folder):
         "offset_mv": 1e3 * (held[0] + held[1]) / 2.0 / gain,
         "itail_ua": 1e6 * itail,
         "startup_us": start_up,
-        "ripple_pct": ripple_pct(t, tail, window[0], window[-1]),
+        "startup_peak_ratio": float(np.max(means)) / itail,
+        "release_ratio": at_release,
         "power_mw": 1e3 * power,
         "ivcm_ua": 1e6 * ivcm,
     }

@@ -73,3 +73,21 @@ def test_a_missing_or_garbled_sine_record_fails(tmp_path):
     (tmp_path / "sine.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="line 41"):
         datasheet.read_sine(tmp_path / "sine.txt")
+
+
+def test_a_run_is_named_by_its_path_in_its_own_copy_of_the_project(tmp_path):
+    clone = tmp_path / "clone"
+    (clone / "signoff").mkdir(parents=True)
+    (clone / "signoff" / "housebias.toml").write_text("")
+    (clone / "build" / "signoff" / "housebias").mkdir(parents=True)
+    assert datasheet.shown(clone / "build" / "signoff" / "housebias") == "build/signoff/housebias"
+    (tmp_path / "elsewhere").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="no copy of the project"):
+        datasheet.shown(tmp_path / "elsewhere")
+
+
+def test_a_run_older_than_the_pending_list_is_refused():
+    items = {"startup": {"name": "startup", "status": "fail", "pending": "missed at ff_hot: 20.0001 us"}}
+    datasheet.check_pending(items, "# comment\nhousebias:spec:startup  missed at ff_hot: 20.0001 us\n")
+    with pytest.raises(datasheet.DatasheetError, match="has changed since the sign-off run"):
+        datasheet.check_pending(items, "housebias:spec:startup  missed at ff_hot: 20.2001 us\n")

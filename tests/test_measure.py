@@ -89,7 +89,7 @@ def test_tail_start_up_and_supply_figures(cases):
 
 
 @pytest.mark.parametrize("case, reason", [
-    ("settle_tail_unsettled", "startup_us not printed"),  # the tail still outside 1% at the window's end
+    ("settle_tail_unsettled", "start-up figures not printed"),  # the tail still outside 1% at the window's end
     ("settle_start_up_held", "has not released"),         # settled, but while the start-up hold stays high
 ])
 def test_no_start_up_printed_for_an_unfinished_start_up(cases, case, reason):
@@ -98,8 +98,26 @@ def test_no_start_up_printed_for_an_unfinished_start_up(cases, case, reason):
     done = run_post("settle", folder / case)
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
-    assert "startup_us" not in got and "error_pct" in got
+    assert "startup_us" not in got and "release_ratio" not in got and "error_pct" in got
     assert reason in done.stderr
+
+
+def test_start_up_peak_and_current_at_release(cases):
+    folder, expected = cases
+    got = measure.settle(folder / "settle_bump_first")
+    assert got["startup_peak_ratio"] == pytest.approx(expected["settle_bump_first"]["startup_peak_ratio"], rel=2e-3)
+    assert got["release_ratio"] == pytest.approx(expected["settle_bump_first"]["release_ratio"], rel=2e-3)
+    assert 1.7 < got["startup_peak_ratio"] < 1.9 and 1.15 < got["release_ratio"] < 1.25
+    plain = measure.settle(folder / "settle_tau")
+    assert plain["startup_peak_ratio"] == pytest.approx(1, abs=0.01) and plain["release_ratio"] == pytest.approx(1, abs=0.01)
+
+
+def test_start_up_peak_is_the_larger_bump_in_both_orders(cases):
+    folder, expected = cases
+    first = measure.settle(folder / "settle_bump_first")["startup_peak_ratio"]
+    second = measure.settle(folder / "settle_bump_second")["startup_peak_ratio"]
+    assert second == pytest.approx(expected["settle_bump_second"]["startup_peak_ratio"], rel=2e-3)
+    assert second == pytest.approx(1.6, abs=0.02) and first == pytest.approx(1.8, abs=0.03)
 
 
 def test_truncated_raw_file_fails_clearly(cases):

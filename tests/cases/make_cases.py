@@ -31,7 +31,7 @@ EDGE_GUARD = 1e-9  # the reading point before P2's fall, as in hbflow.measure (t
 
 
 def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_periods=60, itail=160e-6, vid=0.2, tail_tau=0.2e-6,
-                p2_ring=False, kick=0.0, hold_stays=False):
+                p2_ring=False, kick=0.0, hold_stays=False, bumps=(), before_release=0.0):
     """A settle record: CLKB free-running, CLK held low for 21 phases after each of two sampled steps.
 
     In each held amplify phase Vod = Vfinal * (1 - exp(-(t - t2) / tau)) from the P2 rise t2, so the
@@ -41,8 +41,10 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
     at the end of each held phase, rising linearly from 0.3 ns before P2's fall starts to its end,
     as the phase-2 switches' turn-off moves charge while their gates start to fall; the error read
     clear of that edge is the exponential's own. The reference's start-up hold D falls at half the
-    record, or with hold_stays stays high throughout, as when the preset never lets go. Returns the
-    expected figures."""
+    record, or with hold_stays stays high throughout, as when the preset never lets go. Each of
+    bumps (height, place) adds height * itail as a Gaussian of five periods' width centred at that
+    share of the record, and before_release lifts the tail by that share until D falls, so the
+    start-up peak and the current at release have known values. Returns the expected figures."""
     period = 1 / fclk
     total = settle_periods + 23
     t = np.linspace(0, total * period, total * POINTS_PER_PERIOD + 1)
@@ -79,9 +81,18 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
         fall = start + 10.5 * period  # P2's fall at the end of the held phase
         vod[inside] += kick * np.clip((t[inside] - fall + 0.3e-9) / 0.5e-9, 0, 1)
     # Tail: rises as 1 - exp(-t/tail_tau) from 0, with a small ripple at 2 fclk.
-    tail = itail * (1 - np.exp(-t / tail_tau)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * t))
+    release = t[-1] / 2
+
+    def tail_at(x):
+        shape = (1 - np.exp(-x / tail_tau)) * (1 + 0.002 * np.sin(4 * np.pi * fclk * x))
+        shape = shape * (1 + before_release * (x < release))
+        for height, place in bumps:
+            shape = shape + height * np.exp(-((x - place * t[-1]) / (5 * period)) ** 2)
+        return itail * shape
+
+    tail = tail_at(t)
     supply = np.full_like(t, VDD)
-    hold = supply if hold_stays else np.where(t < t[-1] / 2, VDD, 0.0)
+    hold = supply if hold_stays else np.where(t < release, VDD, 0.0)
     names = ["time", "v(clk)", "v(clkb)", "v(p2)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsst)",
              "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)", "i(vvcm)", "v(xdut.xref.d)"]
     kinds = ["time"] + ["voltage"] * 7 + ["current", "voltage", "current", "voltage", "current", "current", "voltage"]
@@ -89,7 +100,16 @@ def settle_case(path, fclk=20e6, tau_rise=1.5e-9, tau_fall=1.5e-9, settle_period
                             supply, -40e-6 * np.ones_like(t), supply, -tail, 1e-6 * np.ones_like(t), hold])
     raw.write(path, "Transient Analysis", names, kinds, data, title="settle case")
     expected_start = tail_tau * np.log(100)  # 1 - exp(-t/tail_tau) within 1%
-    return {"error_rise_pct": 100 * np.exp(-length / tau_rise),
+    # Period means of the tail by a fine trapezoid sum of its own formula, apart from hbflow.
+    fine = np.linspace(0, period, 2001)
+    def mean_over(values):
+        return float(np.sum(values[1:] + values[:-1]) * (fine[1] - fine[0]) / 2 / period)
+
+    period_mean = [mean_over(tail_at(k * period + fine)) for k in range(settle_periods)]
+    final = float(np.mean(period_mean[-10:]))
+    last_before = int(np.floor(release / period)) - 1
+    return {"startup_peak_ratio": max(period_mean) / final, "release_ratio": period_mean[last_before] / final,
+            "error_rise_pct": 100 * np.exp(-length / tau_rise),
             "error_fall_pct": 100 * np.exp(-length / tau_fall), "period_us": period * 1e6,
             "itail_ua": itail * 1e6, "startup_us": expected_start * 1e6, "gain_error_pct": 0.0}
 
@@ -152,7 +172,9 @@ def make(folder):
         "settle_tail_unsettled": {"tail_tau": 1e-6},            # 1% needs 4.6 us; the record has 3 us
         "settle_p2_ring": {"tau_rise": 3e-9, "tau_fall": 3e-9, "p2_ring": True},  # P2 dips under 95% after its rise
         "settle_hold_kick": {"tau_rise": 3e-9, "tau_fall": 3e-9, "kick": 2e-4},  # 0.05% of Vod at the hold's end
-        "settle_start_up_held": {"hold_stays": True},                # the tail settles, but under the preset alone
+        "settle_start_up_held": {"hold_stays": True},                # the tail settles, but while the hold stays on
+        "settle_bump_first": {"bumps": ((0.6, 0.2), (0.3, 0.35)), "before_release": 0.2},  # peak 1.8, release 1.2
+        "settle_bump_second": {"bumps": ((0.3, 0.2), (0.6, 0.35))},  # the larger bump second: peak 1.6
     }.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)
