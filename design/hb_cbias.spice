@@ -1,7 +1,7 @@
 * hb_cbias: cascode bias generator, every OTA bias from IREF
 
 * Replicas run at the OTA's current densities, so every bias scales with the clock. The OTA's
-* units are the pair 48/0.25, NMOS cascode 48/0.5, PMOS cascode 80/0.5, load 80/1 and tail
+* units are the pair 48/0.25, NMOS cascode 48/0.75, PMOS cascode 80/0.5, load 80/1 and tail
 * 16 x 10/0.5; a half circuit carries 8 IREF. The tail's Vds, X, comes from an lvt/svt pair with
 * tied gates: a threshold difference hardly moves over corners or the 4:1 current step, where a
 * square-root generator left the NMOS cascode no room at ss_hot.
@@ -31,8 +31,8 @@ XC1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF: holds VCMI against t
 * NMOS cascode bias
 XP5 PN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.82 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ = XP1: composite copy, IREF/2
 XP6 VBN VBP PN PN sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ = XP2
-XN4 VBN VBN D4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NMOS cascode replica at density (1/16 of XM3): VBN = D4 + Vgs(cascode)
-XT4 D4 VBN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode from X: D4 - X is the pair Vds, at least 0.13 V
+XN4 VBN VBN D4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NMOS cascode replica at density (1/16 of XM3): VBN = D4 + Vgs(cascode)
+XT4 D4 VBN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode from X: D4 - X sets the pair's Vds. L = 1.1 leaves the NMOS cascodes 56 mV at ss_hot, 20 MS/s, as the pair's Vds grows with sqrt(I)
 
 * load gate replica
 XQ7 PR VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load replica (1/8 of XM7)

@@ -60,8 +60,8 @@ set devices {
     XK3 {sky130_fd_pr__nfet_01v8 6 0.25 1 X VCMI VCMI}
     XL1 {sky130_fd_pr__nfet_01v8_lvt 4 0.5 1 X G G}
     XV1 {sky130_fd_pr__nfet_01v8 4 0.5 1 VSS X G}
-    XT4 {sky130_fd_pr__nfet_01v8 0.5 1.2 1 X D4 VBN}
-    XN4 {sky130_fd_pr__nfet_01v8 3 0.5 1 D4 VBN VBN}
+    XT4 {sky130_fd_pr__nfet_01v8 0.5 1.1 1 X D4 VBN}
+    XN4 {sky130_fd_pr__nfet_01v8 3 0.75 1 D4 VBN VBN}
     XP1 {sky130_fd_pr__pfet_01v8 0.5 0.82 1 VDD PB VBP}
     XP2 {sky130_fd_pr__pfet_01v8 5 0.5 1 PB VBP VBP}
     XP7 {sky130_fd_pr__pfet_01v8 0.5 0.82 1 VDD PG VBP}
