@@ -170,19 +170,25 @@ def _last_periods(edges, before, count=10):
     return usable[-count - 1:]
 
 
-def _held_steps(plot):
-    """The two held step cycles: for each, the sampling clock's fall, P2's rise and P2's 95% fall,
-    and the length of a normal amplify pulse."""
+def held_steps(plot, count=None):
+    """The held step cycles: for each, the sampling clock's fall, P2's rise and P2's 95% fall, and the
+    length of a normal amplify pulse. With count, exactly that many held phases must be found."""
     t = plot.scale
     clk, p2 = plot["v(clk)"], plot["v(p2)"]
     edges = clock_edges(t, plot["v(clkb)"])
     period = float(np.median(np.diff(edges)))
     # The held amplify phases: CLK low for much longer than a normal half period.
     falls, rises = clock_edges(t, clk, False), clock_edges(t, clk, True)
-    holds = [(fall, next((rise for rise in rises if rise > fall), t[-1])) for fall in falls]
-    holds = [(fall, rise) for fall, rise in holds if rise - fall > 3 * period]
-    if len(holds) != 2:
-        raise MeasureError(f"expected two held amplify phases, found {len(holds)}")
+    holds = []
+    for fall in falls:
+        later = rises[rises > fall]
+        rise = float(later[0]) if len(later) else float(t[-1])
+        if rise - fall > 3 * period:
+            if not len(later):
+                raise MeasureError(f"the record ends inside the hold from {fall * 1e6:.4f} us")
+            holds.append((float(fall), rise))
+    if not holds or (count is not None and len(holds) != count):
+        raise MeasureError(f"expected {count or 'some'} held amplify phases, found {len(holds)}")
     high = float(np.median(p2[p2 > 0.5 * np.max(p2)]))  # its settled high level, not an edge's overshoot
     p2_up, p2_down = crossings(t, p2, 0.5 * high, True), crossings(t, p2, 0.95 * high, False)
     # A normal amplify pulse: P2's rise to the start of its fall, in the ten cycles before the first hold.
@@ -198,10 +204,13 @@ def _held_steps(plot):
     length = float(np.median(normal))
     steps = []
     for fall, rise in holds:
-        up = next(up for up in p2_up if up > fall)
-        down = max(down for down in p2_down if down < rise + period / 2)
+        ups = p2_up[p2_up > fall]
+        downs = p2_down[(p2_down > fall) & (p2_down < rise + period / 2)]
+        if len(ups) == 0 or len(downs) == 0:
+            raise MeasureError(f"no whole P2 pulse in the hold from {fall * 1e6:.4f} us")
+        up, down = float(ups[0]), float(downs[-1])
         if down - up < 10 * length:
-            raise MeasureError("a held amplify phase is not longer than ten normal ones")
+            raise MeasureError(f"the held amplify phase from {fall * 1e6:.4f} us is not longer than ten normal ones")
         steps.append((fall, up, down))
     return steps, length, edges, period
 
@@ -212,7 +221,7 @@ def settle(folder):
     vod = plot["v(outp)"] - plot["v(outn)"]
     vid = plot["v(inp)"] - plot["v(inn)"]
     tail = np.abs(plot["i(vsst)"])
-    steps, length, edges, period = _held_steps(plot)
+    steps, length, edges, period = held_steps(plot, 2)
     errors, held, inputs = [], [], []
     for fall, up, down in steps:
         errors.append(settling_error_pct(t, vod, up + length - EDGE_GUARD, down - EDGE_GUARD))
@@ -324,7 +333,7 @@ def step_timing(folder):
     plot = _plot(folder, "settle")
     t = plot.scale
     vod = plot["v(outp)"] - plot["v(outn)"]
-    steps, _, edges, period = _held_steps(plot)
+    steps, _, edges, period = held_steps(plot, 2)
     times, slopes = [], []
     for _, up, down in steps:
         final = float(value_at(t, vod, down - EDGE_GUARD))

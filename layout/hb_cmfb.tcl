@@ -45,13 +45,14 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # transmission gates
-# Each column is one TG: its n and p device, x of its centre, phase, left and right nets, and the
-# widths of the n and p device. The N half is the mirror image: its columns run D B A C outwards.
+# Each column is one TG: its n and p device, x of its centre, phase, left and right nets, the
+# widths of the n and p device, and the p device's kind and length. The N half is the mirror
+# image: its columns run D B A C outwards.
 set columns {
-    {XM9 XM10 7.7 2 OUT T 3 6}
-    {XM1 XM2 5.5 1 T VCM 3 6}
-    {XM3 XM4 3.3 1 VBPL B 0.5 1}
-    {XM11 XM12 1.1 2 B VCMFB 0.5 1}
+    {XM9 XM10 7.7 2 OUT T 3 6 pfet_01v8_lvt 0.35}
+    {XM1 XM2 5.5 1 T VCM 3 6 pfet_01v8_lvt 0.35}
+    {XM3 XM4 3.3 1 VBPL B 0.5 1 pfet_01v8 0.15}
+    {XM11 XM12 1.1 2 B VCMFB 0.5 1 pfet_01v8 0.15}
 }
 set mirror {XM9 XM13 XM10 XM14 XM1 XM5 XM2 XM6 XM3 XM7 XM4 XM8 XM11 XM15 XM12 XM16}
 
@@ -61,9 +62,9 @@ set mirror {XM9 XM13 XM10 XM14 XM1 XM5 XM2 XM6 XM3 XM7 XM4 XM8 XM11 XM15 XM12 XM
 set nmos {}
 set pmos {}
 foreach column $columns {
-    lassign $column nname pname offset phase left right wn wp
+    lassign $column nname pname offset phase left right wn wp pkind lp
     dict set nmos $wn [generate sky130_fd_pr__nfet_01v8 [list w $wn l 0.15 nf 1 guard 0 topc 0 botc 1]]
-    dict set pmos $wp [generate sky130_fd_pr__pfet_01v8 [list w $wp l 0.15 nf 1 guard 0 topc 1 botc 0]]
+    dict set pmos "$pkind $wp" [generate sky130_fd_pr__$pkind [list w $wp l $lp nf 1 guard 0 topc 1 botc 0]]
 }
 set cc [generate sky130_fd_pr__cap_mim_m3_1 {w 7.07 l 7.07}]
 set cr [generate sky130_fd_pr__cap_mim_m3_1 {w 3.54 l 3.54}]
@@ -75,7 +76,11 @@ box values 0 0 0 0
 # Every n device has its diffusion's lower edge at y = -0.345 and every p device its upper edge
 # at ypmos + 0.32, so the gate contacts line up; the gap between the rows follows the widest.
 set ntop [expr {-0.345 + [tcl::mathfunc::max {*}[dict keys $nmos]]}]
-set ypmos [expr {$ntop + 1.845 + [tcl::mathfunc::max {*}[dict keys $pmos]]}]
+set widest 0
+foreach column $columns {
+    set widest [expr {max($widest, [lindex $column 7])}]
+}
+set ypmos [expr {$ntop + 1.845 + $widest}]
 set edge 9.53
 set ring 8.7
 set nmos_gate {P1 -1.7 P2 -1.1}
@@ -88,18 +93,25 @@ set ycc [expr {$ycr + 6.905}]
 
 foreach side {-1 1} {
     foreach column $columns {
-        lassign $column nname pname offset phase left right wn wp
+        lassign $column nname pname offset phase left right wn wp pkind lp
         if {$side > 0} {
             set nname [dict get $mirror $nname]
             set pname [dict get $mirror $pname]
         }
         set x [expr {$side * $offset}]
         place [dict get $nmos $wn] $nname $x [expr {$wn / 2.0 - 0.5}]
-        place [dict get $pmos $wp] $pname $x [expr {$ypmos + 0.5 - $wp / 2.0}]
+        place [dict get $pmos "$pkind $wp"] $pname $x [expr {$ypmos + 0.5 - $wp / 2.0}]
 
         # source and drain straps from the n to the p device
-        foreach dx {-0.22 0.22} {
-            rect m1 [expr {$x + $dx - 0.13}] -0.345 [expr {$x + $dx + 0.13}] [expr {$ypmos + 0.32}]
+        # A longer p gate puts its contacts further out: the strap steps out below the p row.
+        set dp [expr {$lp / 2.0 + 0.145}]
+        set ystep [expr {$ntop + 2.0}]
+        foreach sign {-1 1} {
+            set xn [expr {$x + $sign * 0.22}]
+            set xp [expr {$x + $sign * $dp}]
+            rect m1 [expr {$xn - 0.13}] -0.345 [expr {$xn + 0.13}] [expr {$ystep + 0.13}]
+            rect m1 [expr {$xp - 0.13}] [expr {$ystep - 0.13}] [expr {$xp + 0.13}] [expr {$ypmos + 0.32}]
+            rect m1 [expr {min($xn, $xp) - 0.13}] [expr {$ystep - 0.13}] [expr {max($xn, $xp) + 0.13}] [expr {$ystep + 0.13}]
         }
 
         # gates down to P1 or P2, up to P1B or P2B

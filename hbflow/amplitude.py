@@ -1,0 +1,76 @@
+"""Settling error against output amplitude, from the settle_amp bench's record.
+
+Each held step is read as hbflow.measure reads settle's, at both ends EDGE_GUARD before P2's
+fall, but its error is taken in % of the full-scale step, so that steps of every amplitude share
+one scale. The figure of each step is unsigned and named by its output amplitude in mV.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import raw
+from .measure import EDGE_GUARD, MeasureError, _plot, held_steps, value_at, worst
+
+FULL_SCALE = 0.4  # V, differential output of the full-scale step
+GAIN = 2.0
+LOWEST, HIGHEST = 0.05, 0.4  # V, the range of output amplitudes the steps must span
+LEAST_STEPS = 5
+
+
+def step_errors(plot):
+    """The nominal output amplitude (V, signed) and the error (% of FULL_SCALE, signed: negative short of the held value) of each step."""
+    t = plot.scale
+    vod = plot["v(outp)"] - plot["v(outn)"]
+    vid = plot["v(inp)"] - plot["v(inn)"]
+    steps, length, _, _ = held_steps(plot)
+    results = []
+    for fall, up, down in steps:
+        amplitude = GAIN * float(value_at(t, vid, fall))
+        final = float(value_at(t, vod, down - EDGE_GUARD))
+        early = float(value_at(t, vod, up + length - EDGE_GUARD))
+        if abs(final) < 0.5 * abs(amplitude) or final * amplitude <= 0:
+            raise MeasureError(f"the step of {amplitude:+.4f} V holds {final:+.4f} V: not a step of that amplitude")
+        results.append((amplitude, 100.0 * (early - final) * np.sign(final) / FULL_SCALE))
+    return results
+
+
+def amplitude(folder):
+    results = step_errors(_plot(folder, "settle_amp"))
+    amplitudes = [value for value, _ in results]
+    if len(results) < LEAST_STEPS:
+        raise MeasureError(f"{len(results)} steps in the record, expected at least {LEAST_STEPS}")
+    if min(amplitudes) >= 0 or max(amplitudes) <= 0:
+        raise MeasureError(f"the steps {amplitudes} V do not include both polarities")
+    smallest, largest = min(map(abs, amplitudes)), max(map(abs, amplitudes))
+    if not (abs(smallest - LOWEST) < 0.01 * LOWEST and abs(largest - HIGHEST) < 0.01 * HIGHEST):
+        raise MeasureError(f"the steps {amplitudes} V do not span {LOWEST:g} to {HIGHEST:g} V")
+    figures = {"error_max_pct": worst([abs(error) for _, error in results], "max")}
+    for value, error in results:
+        name = f"error_a{round(1000 * abs(value)):03d}_pct"
+        if name in figures:
+            raise MeasureError(f"two steps of {abs(value):.3f} V: {name} would be printed twice")
+        figures[name] = abs(error)
+    return figures
+
+
+def main(argv):
+    if argv:
+        sys.exit("usage: python3 -m hbflow.amplitude  (run folder in $SIGNOFF_DIR)")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("error: $SIGNOFF_DIR is not set: the run folder is unknown")
+    try:
+        figures = amplitude(folder)
+    except (raw.RawError, MeasureError) as error:
+        sys.exit(f"error: settle_amp: {error}")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            sys.exit(f"error: settle_amp: {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
