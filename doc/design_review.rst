@@ -2,7 +2,7 @@ Design review
 =============
 
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
-review's case 1) and of the review of the first cut (F1-F7), with its failing case, its severity,
+review's case 1, the later-work plan's L1-L5) and of the review of the first cut (F1-F7), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
 `signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 03:33 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
@@ -68,12 +68,11 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - Case 1
      - Start-up budget ignored the error amplifier's slewing.
      - high
-     - Release when X is within 70-100 mV of VREF, with half the R sink (40-55 mV held the preset
-       for good at ff, -40 C, res and cap high, 20 MS/s), degenerated first stage that does not
-       slew; one preset sink of 4 I(MA) at both speeds (F4). 20.05 us at ff, -40 C, 1.62 V, res
-       and cap high, 20 MS/s: listed in signoff/pending.
+     - The amplifier no longer moves VG from afar during start-up: a kick and a clock-paced ramp
+       drive its Miller node while the first stage sees X on both inputs (L2), and the hold lets go
+       when X is within n Ut ln12 of VREF, with MR within 25% of its final current.
      - Project row ref_startup (scref_loop, every corner, both speeds), which prints no start-up
-       unless the hold has released; the same crossing in make crossings.
+       unless the hold has released; the crossings in make crossings.
    * - M1
      - READY stayed high across a speed change: samples marked valid while the tail still lags
        (about 1.2% at 5 to 20 MS/s); a 125-cycle count ran out early on 20 MHz edges.
@@ -132,7 +131,8 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - F4
      - SPD scaled the start-up preset; the specification lets it retune the filter only.
      - medium
-     - One sink of 4 I(MA) for both speeds, from a sweep of 3.5, 4, 5 and 6 I(MA).
+     - First one sink of 4 I(MA) for both speeds; since L2 there is no preset, and the ramp that
+       lands the start-up is paced by the bias clock itself. SPD reaches only the filter.
      - scref_loop and settle start-up at every corner and both speeds.
    * - F5
      - Ideal clocks, input, VCM and VREF onto the stage.
@@ -150,7 +150,48 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - F7
      - Start-up near the limit at more than one corner; ss_cold swung as the start-up re-engaged.
      - high
-     - F2-F4, and the release window of case 1. In the signoff run startup prints at every
-       corner and both speeds: 8.0-19.4 us, and 20.2 us at ff_hot, 5 MS/s (pending, with the
-       attempts); ref_startup 7.8-20.0 us, met. Neither prints while the start-up hold is on.
-     - Rows startup and ref_startup at every corner and both speeds.
+     - F2 and F3, then the clock-landed start-up of L2; neither startup nor ref_startup prints
+       while the start-up hold is on.
+     - Rows startup, startup_budget and ref_startup at every corner and both speeds.
+   * - L1
+     - A wake from PD would not start as a power-on does: X keeps about 0.45 V on C2, the hold's
+       release and keep-off both read X, and VG comes back through the amplifier (22-30 us at
+       ff_hot, 5 MS/s after 200 us of PD).
+     - high
+     - To come with the power-down: PD puts every block in its power-on state (X and the arms at
+       VSS, VG and VGF at VDD, the start-up hold and the bias kick forced on). The start-up of L2
+       begins from exactly that state: VG at VDD and O1 at VSS until the bias runs.
+     - The pd bench's wake rows when built (pending power_down).
+   * - L2
+     - A clock-blind preset cannot land the start-up: MR carried 2, 4 and 8 times its final current
+       at release at 20, 10 and 5 MS/s (5 times at ff_hot, 5 MS/s, where startup read 20.2 us).
+     - high
+     - Kick to a floor of 4 Ib, then a ramp of one fixed charge a bias clock period into the Miller
+       node, with the first stage balanced while held; the hold lets go as X nears VREF, and X lags
+       MR by 2.5 periods at every speed, so the clock sets where MR lands (failure notes, six
+       attempts). Figures from the signoff run of this change: see the README's results table.
+     - Rows startup, startup_budget (at most 16 us), release_current (0.75-1.25), startup_peak and
+       tail_at_release (reported), ref_startup, every corner and both speeds; make crossings.
+   * - L3
+     - A stopped CLKB leaves READY high while the detector powers the stage down: after a 10 us
+       stop the tail restarts from zero for up to 20 us with every sample marked valid.
+     - high
+     - To come with the clock-stop detector: it clears READY and the count asynchronously,
+       released through the reset synchroniser. CLKB stops only under sleep.
+     - The clkstop bench and the ctrl bench's 0.5 and 10 us stops when built (pending power_down).
+   * - L4
+     - READY low as the sleep acknowledge lets PD never rise: the ADC may stop the clocks during a
+       count, and on restart READY rises 5.8 us later on the old count.
+     - high
+     - To come with the power-down: the ADC stops the clocks only after seeing asleep (= PD) for two
+       cycles; every exit from PD or from a detection restarts the count; a sleep_req during a
+       count is served at once.
+     - The ctrl bench's sleep during wake and speed-change counts when built (pending power_down).
+   * - L5
+     - A clock-stop detector window of 1-3 us is narrower than a bias current's spread (about 3:1
+       between ss_cold and ss_hot for a leak from the amplifier's bias, 4:1 with speed from IREF).
+     - medium
+     - To come with the clock-stop detector: a res_high_po resistor and a MIM capacitor (about
+       2:1) against a fixed fraction of VDD, sensing the CLKB pin ahead of any gating.
+     - The clkstop bench at every corner, no detection at 5 MS/s at the shortest timeout, when built
+       (pending power_down).

@@ -513,6 +513,36 @@ class Datasheet:
         self.settle_worst = (worst, cycle, final)
         return self.save(figure, "datasheet_settle.png", f"sign-off run {shown(folder)}, {self.run_date}")
 
+    def amplitude(self, plt):
+        entry = self.entries["settle_amplitude"]
+        self.amplitude_points = {}
+        for record in self.values.get("settle_amplitude", []):
+            place = parse_where(record["where"])
+            figures = printed(self.bench_folder("settle_amp", record["where"]))
+            if not math.isclose(figures.get("error_max_pct", float("nan")), record["value"], rel_tol=1e-5):
+                raise DatasheetError(f"settle_amp at {record['where']}: its log and values.csv differ on error_max_pct")
+            points = sorted((int(name[7:10]), value) for name, value in figures.items()
+                            if re.fullmatch(r"error_a\d{3}_pct", name))
+            if len(points) < 5:
+                raise DatasheetError(f"settle_amp at {record['where']}: {len(points)} amplitudes printed, not five or more")
+            self.amplitude_points[place["corner"]] = points
+        if not self.amplitude_points:
+            raise DatasheetError("row settle_amplitude has no values: the amplitude curve needs them")
+        figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+        for index, (corner, points) in enumerate(self.amplitude_points.items()):
+            axis.semilogy([amplitude for amplitude, _ in points], [max(value, 1e-6) for _, value in points], "o-",
+                          color=f"C{index}", lw=1, ms=4, label=corner)
+        axis.axhline(entry["max"], color="C3", lw=0.8)
+        axis.text(60, entry["max"] * 1.15, f"limit {entry['max']:g}% (row settle_amplitude)", fontsize=8, color="C3")
+        axis.set_xlabel("differential output amplitude of the step (mV)")
+        axis.set_ylabel("settling error (% of the 0.4 V step)")
+        axis.set_title("Settling error against the step's amplitude at 20 MS/s, at each corner", fontsize=10)
+        axis.set_ylim(1e-5, 0.1)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=8)
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        return self.save(figure, "datasheet_amplitude.png", f"sign-off run {shown(self.run)}, {self.run_date}: settle_amp")
+
     def tail(self, plt):
         corners = [corner["name"] for corner in self.config["corner"]]
         rows = {parse_where(record["where"])["corner"]: record for entry in self.entry_by_figure("settle.itail_ua")
@@ -667,7 +697,8 @@ class Datasheet:
         import matplotlib
         matplotlib.use("Agg")
         from matplotlib import pyplot as plt
-        plots = {"settle": self.settling(plt), "tail": self.tail(plt), "loop": self.loop(plt), "startup": self.startup(plt)}
+        plots = {"settle": self.settling(plt), "amplitude": self.amplitude(plt), "tail": self.tail(plt),
+                 "loop": self.loop(plt), "startup": self.startup(plt)}
         if self.with_model:
             plots["spectrum"] = self.model_spectrum(plt)
         text = self.text(plots)
@@ -866,6 +897,16 @@ class Datasheet:
                 f"so that the end of a normal phase can be read against the held value. The error at the end of the "
                 f"normal phase is {cycle['error']:.3g}% against a limit of {self.entries['settle_20M']['max']:g}%.", "",
                 f"![settling at the worst corner]({plots['settle']})", "",
+                "### Settling against amplitude", "",
+                "Seven steps from reset to output amplitudes of 0.05 to 0.4 V, alternately positive and negative, "
+                "each with its amplify phase held as above (bench settle_amp at 20 MS/s), and the error at the end of "
+                "the normal phase in % of the full-scale step. The largest at each corner is row settle_amplitude.", "",
+                f"![settling error against amplitude]({plots['amplitude']})", "",
+                "| corner | " + " | ".join(f"{amplitude} mV" for amplitude, _ in next(iter(self.amplitude_points.values())))
+                + " |", "|---|" + "---|" * len(next(iter(self.amplitude_points.values())))]
+        for corner, points in self.amplitude_points.items():
+            text.append(f"| {corner} | " + " | ".join(f"{value:.2g}" for _, value in points) + " |")
+        text += ["", f"Sign-off run, {self.run_date}.", "",
                 "### Tail current against the sample clock", "",
                 "The tail current (I(VSST), the mean over whole CLKB periods) of the settle bench at 5 and 20 MS/s at "
                 "each corner, a line through each corner's two points, and the current that the formula "
@@ -889,7 +930,8 @@ class Datasheet:
                     "The start-up time ends when the mean stays within 1% of its settled value: "
                     + "; ".join(f"{judged:.6g} us at {corner_text(parse_where(where), where)}"
                                 for where, _, _, _, judged in self.startup_curves)
-                    + f" (limit {self.entries['startup']['max']:g} us). Sign-off run, {self.run_date}.")
+                    + f" (limit {self.entries['startup']['max']:g} us; the start-up budget, row startup_budget, is "
+                    f"{self.entries['startup_budget']['max']:g} us). Sign-off run, {self.run_date}.")
         text += ["", f"![start-up of the tail current]({plots['startup']})", "", "### Model output spectrum", ""]
         if self.with_model:
             result = self.spectrum_result

@@ -35,7 +35,7 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 
 | block | file | what it is |
 |---|---|---|
-| hb_scref | design/hb_scref.spice | SC current reference: two 0.5 pF arms, C2 = 2 pF, two-stage Miller error amplifier on its own bias, MR/MO in weak inversion, start-up, res_high_po filter retuned by SPD |
+| hb_scref | design/hb_scref.spice | SC current reference: two 0.5 pF arms, C2 = 2 pF, two-stage Miller error amplifier on its own bias, MR/MO in weak inversion, a start-up landed by the bias clock, res_high_po filter retuned by SPD |
 | hb_cbias | design/hb_cbias.spice | cascode bias generator: every OTA bias from IREF (tail = 16 IREF), VBPL replica for the CMFB, VCMI |
 | hb_ota | design/hb_ota.spice | telescopic OTA, NMOS pair at gm/ID = 20, tail source on its own pin VSST |
 | hb_cmfb | design/hb_cmfb.spice | SC common-mode feedback, Cc = 100 fF, Cr = 25 fF, plain TGs |
@@ -43,6 +43,17 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 | hb_switches | design/hb_switches.spice | Cs, Cf and twelve hb_bsw (not a signoff cell: it instantiates hb_bsw) |
 | hb_nov | design/hb_nov.spice | non-overlapping phase generator, two instances (CLK, CLKB) |
 | housebias | design/housebias.spice | the top cell only |
+
+## Start-up
+
+The reference holds its loop from power-on. Until both halves of the error amplifier's bias carry
+current, VG is held at VDD (MR off) and the amplifier's Miller node at VSS. A kick then drives the
+Miller node, and so VG, until a full copy of MR carries 4 Ib, which lies under every final current.
+From there a 37 fF capacitor charged to VDD is shared with the Miller node once a bias clock
+period, so MR grows by e in about ten periods at every speed, while the first stage sees X on both
+inputs. The hold lets go once X is within n Ut ln12 (70-110 mV) of VREF. Since X lags MR by 2.5
+clock periods at every speed, the clock sets where MR lands. No preset current and no setting of
+SPD enters the start-up.
 
 ## Results
 
@@ -147,7 +158,7 @@ settled. It is clocked by CLKB.
 The ADC changes fast_req, waits for READY low and then changes CLK and CLKB within 16 cycles.
 READY falls on the first synchronised edge of the changed request, SPD moves one edge later, and
 the count of 516 cycles at 20 MS/s or 141 at 5 MS/s (16 handover cycles plus 25 us, against the
-worst start-up of 20.2 us) runs from there. The command bench `ctrl` runs a self-checking
+worst start-up of 14.2 us) runs from there. The command bench `ctrl` runs a self-checking
 testbench of hb_ctrl around the model through reset, both speeds and every change, with the
 clocks handed over at 0 and at 16 cycles after READY falls, and a reset test; `ctrl_flow` takes
 hb_ctrl through the stock OpenROAD flow on sky130hd (flow/ctrl) with the slow and fast corners

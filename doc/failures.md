@@ -71,6 +71,24 @@ run or bench that showed them.
   little Vsd at the low current.
 - Fix: those devices lengthened from 0.6 to 0.82 um; 67 mV at ss_cold, 5 MS/s (bench ota).
 
+### hb_cbias: NMOS cascode margin at ss_hot, 20 MS/s, after the cascodes went to 0.75 um
+- What: 46.68 mV of Vds - Vdsat on XM4 at Vod = -0.4 V, ss_hot, 20 MS/s (bench ota on the
+  schematic), against 50 mV; the NMOS cascode replica XN4 was still at L = 0.5 um while the OTA's
+  cascodes had gone to 48/0.75 um. The five crossings did not include that corner, so it went unseen.
+- Cause: the longer cascodes have a larger Vdsat, while the pair's Vds, which the triode XT4 sets,
+  grows with sqrt(I) and reaches 264 mV there. The replica's length hardly matters: the nfet's Vgs at
+  equal density lies within a few mV at 0.5 and 0.75 um.
+- Attempt 1: replica at 3/0.75 um alone: 45.99 mV (same bench and corner). Not kept.
+- Attempt 2: the tail's Vds lowered by about 15 mV (XV1 5/0.5 um): 60.7 mV, but the generator's own
+  current rose 0.5% at ff_hot, 5 MS/s, which takes row cbias_supply (3.9843) over 4. Not kept.
+- Attempt 3: XV1 5.5/0.5 um with XT4 at L = 1.27 um: every margin at least 59.0 mV and the pair's Vds
+  121.7 mV, but 0.73% more current and the same supply failure. Not kept.
+- Fix: replica at 3/0.75 um and XT4 at L = 1.1 um: least margin 56.24 mV at ss_hot, 20 MS/s and gain
+  at least 67.42 dB over the five corners and six crossings (bench ota, schematic, both speeds);
+  cbias_supply 3.9843 at worst (`signoff run signoff/hb_cbias.toml`, SIGNOFF PASS). The pair's Vds
+  falls to 116.5 mV at ff_cold, 5 MS/s and to 112.1 mV at ff, -40 C, 1.62 V, res and cap high,
+  5 MS/s (117.0 before), against the 120 mV planned for VBN: listed in signoff/pending.
+
 ### hb_bsw: on-resistance at the limit at ss_hot
 - What: 196 ohm at ss_hot, 1.01 V (bench bsw) against the 200 ohm that a switch in the loop may
   have (the architecture, section Blocks, hb_switches), with a 10 um switch and a 0.1 pF boot
@@ -123,7 +141,7 @@ run or bench that showed them.
   startup misses there by the band's resolution and stands in signoff/pending. The approach left
   for after the whole specification, Cc off VG while the start-up holds it, stands.
 
-### hb_scref: reference loop phase margin under 60 deg at 5 MS/s (three attempts, listed)
+### hb_scref: reference loop phase margin under 60 deg at 5 MS/s (met at the fourth attempt)
 - What: 53.96 deg at ff_cold, 5 MS/s (bench scref_loop, `signoff sim signoff/housebias.toml
   scref_loop --corner ff_cold --at fclk=5e6`; crossover 148 kHz) and 49.3 deg at the crossing
   ss, -40 C, 1.62 V, res and cap low (make crossings), against the plan's 60 deg. The binding
@@ -137,9 +155,17 @@ run or bench that showed them.
   crossing, with the reference's own start-up at ff_hot, 5 MS/s, 21.6 us against the 20 us of
   row ref_startup (20.0 us with 2.3 Mohm, same bench). RDEG 4.1 Mohm: 66.6 and 61.9 deg, and
   24.4 us. Not kept.
-- Outcome: the margin trades directly against the start-up at ff_hot, 5 MS/s, which is at its
-  limit; listed in signoff/pending with these attempts. The next approach is the start-up
-  row's (Cc off VG while the start-up holds it), after the whole specification is built.
+- Outcome then: the margin traded directly against the start-up at ff_hot, 5 MS/s, which was at
+  its limit; listed in signoff/pending with these attempts.
+- Attempt 4, once the start-up was landed by the clock (above): the start-up no longer waits on the
+  amplifier's slewing, only on the loop's settling after release. scref_loop with hb_cbias from its
+  schematic, at 5 MS/s: RDEG 3.0 Mohm gave 60.1 deg at ff_cold and 55.5 deg at the crossing, with
+  the start-up at 9.8 and 10.0 us there and 13.0 us at ff_hot; RDEG 4.1 Mohm gave 67.1 and 62.4 deg,
+  but 14.8 us at ff_hot; RDEG 3.8 Mohm gave 65.4 and 60.8 deg, 14.4 us at ff_hot and 11.4 us at
+  ss_cold (12.8 us before). At the six crossings with 3.8 Mohm: 60.8-84.3 deg, start-up 9.0-14.4 us,
+  IREF at release 0.98-1.19 of its final value. Kept: RDEG 3.8 Mohm. Bench settle on the extracted
+  core at the five corners and both speeds then gives startup_us 5.4-14.2 us (ss_cold, 20 MS/s;
+  12.6 us at worst with 2.3 Mohm), within the 16 us budget.
 
 ### hb_scref: SPD scaled the start-up preset
 - What: the preset sink was 1.5 I(MA) at SPD = 0 and 6 I(MA) at SPD = 1, and the specification
@@ -188,6 +214,59 @@ run or bench that showed them.
   transient and ends that transient a microsecond past its last check (the check's sum of
   chunks had landed on the end and paused the next AC analysis).
 
+### hb_scref: a clock-blind preset could not land the start-up (six attempts, then a clock-paced ramp)
+- What: startup 20.2 us at ff_hot, 5 MS/s in the signoff run of 2026-12-25 04:18 UTC, against the
+  specification's 20 us and the later-work budget of 16 us, with the current at release within 25%
+  of its final value and the tail never over twice its final value (later-work review, L2).
+- Cause, read from the nodes of the scref_loop deck's start-up copy at ff_hot, 5 MS/s: the start-up
+  pair's VREF side fed only the release node R, so once R had tripped the X side carried 12/13 of
+  the pair's tail whatever X did, and the preset held MR at about 37 times that, 16 uA against a
+  final 3.1 uA. The hold let go as X crossed 0.42 V on its way up, X then ran to 1.95 V, and the
+  error amplifier took 5 us to pull VG back and 10 us more to creep up again.
+- Runs: the scref_loop deck's start-up copy (reference, hb_nov and hb_cbias, schematic) at the five
+  corners and both speeds, 30 us each; "landing" is IREF in the last period before the hold lets go
+  over its final value, "peak" the largest per-period IREF over its final value.
+- Attempt 1: the preset made proportional (the VREF side of the pair into a diode of its own) and
+  its switch to VG a transmission gate, the hold kept on to see where the preset lands: X settled at
+  0.465-0.648 V (-7% to +30% of VREF), and the peak reached 3.0 at ff_hot, 5 MS/s. The landing of a
+  proportional preset follows the pair's tail over the final current, which no choice fixes at both
+  speeds. On the way the NMOS switch from the preset to VG was found unable to lift VG above 1.03 V
+  at ff_hot, which alone held X at 1.2 V under the old preset. Not kept.
+- Attempt 2: a kick that pulls VG down until a copy of MR carries a floor current, then a ramp of a
+  fixed charge from VG each bias clock period, with the second stage off and O1 held at N1. Pulling
+  VG dragged O1 and N1 down through Cc (N1 to 0.12 V at tt, 5 MS/s), so at release M6 was off, MR
+  collapsed and the hold engaged again; releases at 3-29 us, peaks up to 13. Not kept.
+- Attempt 3: kick and ramp into O1 instead, with the second stage running, so VG moves at the
+  injected current over Cc and O1 stays near its balance: landings 1.00-1.34, but releases at
+  16-19 us at ss_cold, because the kick's 40:1 mirror at 0.1 uA gave a third of its current there.
+  The power-on state (VG at VDD, O1 at VSS) was tied to the bias kick KB, which the supply ramp
+  lifts to only about 0.55 VDD: an ambiguous logic level at ff, where the fast corners then
+  peaked at 9-69. A half latch on KB held the bias at VBP = VBN (KB stuck at 1.29 V at tt). Not kept.
+- Attempt 4: O1 held at VBN until the bias runs loaded VBN with the first stage's current and the
+  bias never started; held at a replica of M6's balance, the replica was off while the bias
+  settled at ff_hot, VG fell by 1 V at once and the peak reached 14. Not kept.
+- Attempt 5: the kick's output device at L = 0.15 um straight onto O1: 18 mV, then 5 mV of offset at
+  X at ff, 85 C (IREF 11.29 against 11.21 uA at 20 MS/s), since a nA into O1 is a mV at X through the
+  first stage's 0.87 uS. Not kept.
+- Attempt 6: the ramp alone moving VG, but with the first stage also pushing O1 while X is low: at
+  5 MS/s that doubled the ramp, and MR landed 16-24% high at ff_hot, where the loop's 64 kHz
+  crossover then took 7 us to pull it back. Not kept.
+- Fix: a detector holds VG at VDD and O1 at VSS until both halves of the bias carry current and the
+  bias kick is off; a kick of 20 times (4 Ib less a full copy of MR) drives O1, and so VG through
+  Cc, down to a floor of MR = 4 Ib; a 37 fF capacitor charged to VDD and shared with O1 each bias
+  clock period then steps VG down by 3-5 mV, so MR grows by e in about ten periods at every speed,
+  while M1 sees X as M2 does; the hold lets go as before. X lags MR by 2.5 periods at every speed, so
+  the clock sets where MR lands. Every device on O1 is at L >= 0.5 um or behind such a switch.
+  With the degeneration at 2.3 Mohm (`signoff sim signoff/housebias.toml scref_loop settle --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --at fclk=5e6,20e6`): scref_loop landing 0.94-1.05, peak at most
+  1.25, start-up 7.35-12.8 us; settle on the extracted core startup_us 6.3-12.6 us (ss_cold, 5 MS/s),
+  the tail's peak 1.02-1.31. With the degeneration at 3.8 Mohm (next section, the same runs):
+  scref_loop landing 0.94-1.07, peak at most 1.26, start-up 10.2-14.35 us; settle startup_us
+  5.4-14.2 us (ss_cold, 20 MS/s), the tail's peak 1.02-1.34; settling error and tail current as before.
+- Note: the tail lags IREF while the ramp runs at 5 MS/s: in the last period before release it is
+  0.68 of its final value at ss_hot, 5 MS/s, where IREF is at 1.04. The budget's current at release
+  is the reference's (row release_current on scref_loop); the tail's is reported (tail_at_release).
+
 ### hb_cmfb: common-mode law 40 mV off at ss_cold, 20 MS/s
 - What: the CMFB's law error was 42.9 mV on the schematic and 39.4 mV on the extracted layout at
   ss_cold, 20 MS/s (bench cmfb, row cmfb_law of its own configuration, at most 10 mV).
@@ -196,6 +275,26 @@ run or bench that showed them.
   every gate to 5 um made tt worse (16.9 mV) through the injection onto VCMFB.
 - Fix: the top-plate gates (to VCM and the outputs) 3 um n and 6 um p, the bottom-plate gates
   (to VBPL and VCMFB) 0.5 um n and 1 um p: 6.5 mV worst, extracted (ss_cold, 20 MS/s).
+
+### hb_cmfb: steps between zero and full scale settled up to seven times worse at ss_cold
+- What: at ss_cold, 20 MS/s, a step from reset to 0.3 V differential ended its amplify phase 0.0448%
+  of full scale short of its held value; steps of 0.1-0.25 V were 0.0055-0.0336% short, and the
+  full-scale step 0.0062% (bench settle_amp, extracted core). The other corners stayed under 0.003%.
+- Cause: the CMFB's top-plate transmission gates (svt, 3/0.15 and 6/0.15 um) had both devices near
+  threshold for outputs between about 0.85 and 0.97 V at ss_cold: up to 321 kohm (the gate swept
+  alone). The Cr top plate on the high side trailed its output by 16 mV at the end of the normal
+  phase, and charging it drew a slow current from one output, which the OTA held with 77 uV more
+  input. The full-scale step's high side, at 1.01 V, lies past that zone, and its slow part crossed
+  zero just before the end of the phase. Ideal followers on VCMI, VBN, VBP, VBT and VBPL left the
+  error unchanged (-0.041 to -0.043% against -0.0426%).
+- Fix: the four top-plate PMOS as pfet_01v8_lvt at 6/0.35 um (the least length of that device), at
+  most 9.7 kohm at ss_cold. Worst over amplitudes 0.0028% at ss_cold and at most 0.0026% elsewhere;
+  settle at ss_cold from 0.0079% to 0.0028%; cmfb_law at most 4.66 mV (6.49 before, `signoff run
+  signoff/hb_cmfb.toml`, SIGNOFF PASS); loop phase margin 83.1-84.3 deg. A width of 3 um raised
+  cmfb_law to 5.86 mV at ss_cold (schematic), so 6 um stays.
+- Left as it is: VCMI is kicked by 25-40 mV at each P1E edge (the summing-node switches draw their
+  boot and turn-off charge from its 1.9 pF), which moves the output common mode by 5-8 mV during the
+  amplify phase; with ideal followers on VCMI the differential error does not change.
 
 ### hb_cbias: XP3 and XP4 one finger in the schematic, two in the layout
 - What: the drawn cell drew 3.98 IREF at ff_hot, 5 MS/s against 3.72 on the schematic (bench
