@@ -5,13 +5,11 @@ fall, but its error is taken in % of the full-scale step, so that steps of every
 one scale. The figure of each step is unsigned and named by its output amplitude in mV.
 """
 
-import os
 import sys
 
 import numpy as np
 
-from . import raw
-from .measure import EDGE_GUARD, MeasureError, _plot, held_steps, value_at, worst
+from .measure import EDGE_GUARD, MeasureError, _plot, held_steps, post, value_at, worst
 
 FULL_SCALE = 0.4  # V, differential output of the full-scale step
 GAIN = 2.0
@@ -58,18 +56,7 @@ def amplitude(folder):
 def main(argv):
     if argv:
         sys.exit("usage: python3 -m hbflow.amplitude  (run folder in $SIGNOFF_DIR)")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("error: $SIGNOFF_DIR is not set: the run folder is unknown")
-    try:
-        figures = amplitude(folder)
-    except (raw.RawError, MeasureError) as error:
-        sys.exit(f"error: settle_amp: {error}")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            sys.exit(f"error: settle_amp: {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post("settle_amp", amplitude)
 
 
 if __name__ == "__main__":

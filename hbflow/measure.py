@@ -398,19 +398,25 @@ BENCHES = {"settle": settle, "tail": tail, "vrefstep": vrefstep}
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         sys.exit(f"usage: python3 -m hbflow.measure {'|'.join(BENCHES)}  (run folder in $SIGNOFF_DIR)")
+    post(argv[0], BENCHES[argv[0]])
+
+
+def post(name, bench):
+    """A bench's post as signoff calls it: its figures from the run folder in $SIGNOFF_DIR, printed as
+    'name = number'; a figure of None is left out, and any error exits non-zero with no figure."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("error: $SIGNOFF_DIR is not set: the run folder is unknown")
     try:
-        figures = BENCHES[argv[0]](folder)
+        figures = bench(folder)
     except (raw.RawError, MeasureError) as error:
-        sys.exit(f"error: {argv[0]}: {error}")
-    figures = {name: value for name, value in figures.items() if value is not None}
-    for name, value in figures.items():
+        sys.exit(f"error: {name}: {error}")
+    figures = {figure: value for figure, value in figures.items() if value is not None}
+    for figure, value in figures.items():
         if not np.isfinite(value):
-            sys.exit(f"error: {argv[0]}: {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+            sys.exit(f"error: {name}: {figure} is not finite")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":
