@@ -100,7 +100,7 @@ Lg6n eg6n xsw.xs6n.g 1G
 Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
 .csparam vddv={vdd}
-.csparam chunk={max(0.5u,5*tper)}
+.csparam chunk={max(0.5u,10*tper)}
 * The run reaches a whole microsecond past the last check, which pauses inside it, never at its end.
 .tran 0.5n 31u
 
@@ -115,7 +115,7 @@ Bfclk nfclk 0 v={fclk}
 .control
 * reference transient
 * It runs until the copy's start-up has released and the means of IREF over its last three chunks
-* of at least 0.5 us and five periods lie within 0.1% of each other, or to 30 us (1.5 times the
+* of at least 0.5 us and ten periods lie within 0.1% of each other, or to 30 us (1.5 times the
 * start-up limit); IREF is the mean of the last chunk, and a copy still held is named in the log.
 save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
 let tcheck = 4e-6

@@ -63,7 +63,7 @@ Ep2 p2 0 xdut.p2 0 1
 .options method=gear vntol=1e-6 abstol=1e-12 klu
 .csparam tper={tper}
 .csparam tlast={tlast}
-.csparam chunk={max(0.5u,5*tper)}
+.csparam chunk={max(0.5u,10*tper)}
 .csparam vddv={vdd}
 .save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(xdut.xref.d)
 .tran 0.1n {tstop} 0 {tper/10}
@@ -71,7 +71,7 @@ Ep2 p2 0 xdut.p2 0 1
 .control
 option reltol=$&tolrel chgtol=$&tolchg
 * start-up, until the reference's start-up has released and the tail current's means over its last
-* three chunks of at least 0.5 us and five periods lie within 0.1% of each other
+* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
 let tcheck = 4e-6
 stop when time = $&tcheck
 run

@@ -57,7 +57,7 @@ Cln outn 0 0.5p
 
 .control
 * each speed until the reference's start-up has released and the tail current's means over its last
-* three chunks of at least 0.5 us and five periods lie within 0.1% of each other
+* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
 foreach speed 20 5
   if $speed eq 5
     alterparam fsel=5e6
@@ -65,7 +65,7 @@ foreach speed 20 5
   end
   let chunk = 0.5e-6
   if $speed eq 5
-    let chunk = 1e-6
+    let chunk = 2e-6
   end
   let tlast = 30e-6 + 21e-6/$speed
   delete all

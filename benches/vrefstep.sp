@@ -1,11 +1,12 @@
 vrefstep: tail-current overshoot after a 5% Vref step
 * Ordinary clocking with the input at VCM. VREF steps from 0.500 to 0.525 V once the tail current
-* has settled (see the control block), at 30 us at the latest, and the run goes on for 8 us.
+* has settled (see the control block), at 30 us at the latest, and the run goes on until the tail
+* has settled again, at most 30 us.
 .param vdd=1.8 fclk=20e6
 .param tper={1/fclk}
 .param tedge=0.1n
 .param tlast=30u
-.param tstop={tlast+8u+2*tper}
+.param tstop={tlast+32u+2*tper}
 
 .include design/hb_switches.spice
 .include design/housebias.spice
@@ -50,7 +51,7 @@ Cln outn 0 0.5p
 .options method=gear vntol=1e-6 abstol=1e-12 klu
 .csparam tper={tper}
 .csparam tlast={tlast}
-.csparam chunk={max(0.5u,5*tper)}
+.csparam chunk={max(0.5u,10*tper)}
 .csparam vddv={vdd}
 .save v(vref) v(clkb) i(vsst) v(xdut.xref.d)
 .tran 0.1n {tstop} 0 {tper/10}
@@ -58,7 +59,7 @@ Cln outn 0 0.5p
 .control
 option reltol=$&tolrel chgtol=$&tolchg
 * ordinary clocking until the reference's start-up has released and the tail current's means over its
-* last three chunks of at least 0.5 us and five periods lie within 0.1% of each other
+* last three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
 let tcheck = 4e-6
 stop when time = $&tcheck
 run
@@ -90,9 +91,34 @@ let tstep = (floor(tcheck/tper) + 2)*tper
 stop when time = $&tstep
 resume
 alter vstep dc = -0.025
-let tend = tstep + 8e-6
-stop when time = $&tend
+
+* after the step, until the tail's means over three chunks lie within 0.1% of each other again,
+* from 4 us after the step (the overshoot first) to 30 us after it at the latest
+let tcheck = tstep + 4e-6
+let tafter = tstep + 30e-6
+stop when time = $&tcheck
 resume
+while tcheck lt tafter
+  let points = length(time)
+  let tnow = time[points - 1]
+  let ta = tnow - 3*chunk
+  let tb = tnow - 2*chunk
+  let tc = tnow - chunk
+  meas tran mean1 avg i(vsst) from=$&ta to=$&tb > /dev/null
+  meas tran mean2 avg i(vsst) from=$&tb to=$&tc > /dev/null
+  meas tran mean3 avg i(vsst) from=$&tc to=$&tnow > /dev/null
+  let means = vector(3)
+  let means[0] = mean1
+  let means[1] = mean2
+  let means[2] = mean3
+  let spread = vecmax(means) - vecmin(means)
+  if spread lt 1e-3*abs(mean3)
+    break
+  end
+  let tcheck = tcheck + chunk
+  stop when time = $&tcheck
+  resume
+end
 write vrefstep.raw v(vref) v(clkb) i(vsst)
 .endc
 .end

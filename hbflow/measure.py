@@ -105,7 +105,8 @@ def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
     times: each period's end. initial: the mean of the last settle_periods before the step;
     final: the mean of the last settle_periods of the record; peak: the extreme after the step in
     the direction of the step. A step under half of expected_pct of the initial value is refused
-    (R3), and so is one over twice expected_pct: the tail was still moving before the step."""
+    (R3), and so is one over twice expected_pct: the tail was still moving before the step. So is a
+    record whose last two sets of settle_periods differ by over 5% of the step: no final value."""
     times, means = np.asarray(times), np.asarray(means)
     before = means[times <= t_step][-settle_periods:]
     after = means[times > t_step]
@@ -119,6 +120,10 @@ def overshoot_pct(times, means, t_step, expected_pct=5.0, settle_periods=10):
     if abs(step) > 2 * expected_pct / 100 * abs(initial):
         raise MeasureError(f"the tail moved by {100 * step / initial:.3g}% for an expected {expected_pct:g}% step: "
                            "it had not settled before the step, so no overshoot of that step can be read")
+    earlier = float(np.mean(after[-2 * settle_periods:-settle_periods]))
+    if abs(final - earlier) > 0.05 * abs(step):
+        raise MeasureError(f"the tail still moves by {100 * (final - earlier) / step:.3g}% of the step at the end of the "
+                           "record: no final value to read an overshoot against")
     peak = float(np.max(after) if step > 0 else np.min(after))
     return 100.0 * (peak - final) / step, 100.0 * step / initial
 

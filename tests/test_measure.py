@@ -166,6 +166,10 @@ def test_vref_step_on_an_unsettled_tail_is_refused(cases):
     refused(cases[0] / "vref_unsettled", "not settled")
 
 
+def test_vref_step_with_no_final_value_is_refused(cases):
+    refused(cases[0] / "vref_slow", "still moves")
+
+
 def test_reader_takes_real_ngspice_output(tmp_path):
     """A real and a complex plot written by ngspice itself; a missing ngspice fails this test."""
     deck = tmp_path / "probe.sp"

@@ -179,7 +179,9 @@ def make(folder):
         (folder / name).mkdir(exist_ok=True)
         expected[name] = settle_case(folder / name / "settle.raw", **keywords)
     # vref_unsettled: a tail step of 26%, as when the tail is still starting up at the Vref step.
-    for name, keywords in {"vref_5pct": {}, "vref_small": {"step_pct": 1.0}, "vref_unsettled": {"step_pct": 26.0}}.items():
+    # vref_slow: a tail that still moves at the end of the record (tau 10 us against 15 us after the step).
+    for name, keywords in {"vref_5pct": {}, "vref_small": {"step_pct": 1.0}, "vref_unsettled": {"step_pct": 26.0},
+                           "vref_slow": {"damping": 5.0}}.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = vrefstep_case(folder / name / "vrefstep.raw", **keywords)
     for name, keywords in {"tail_ratio": {}, "tail_same_clock": {"slow": 20e6}}.items():

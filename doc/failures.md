@@ -352,9 +352,21 @@ run or bench that showed them.
 - Cause: fixed windows set near the limit.
 - Fix: each of the three decks waits, in its control block, until the reference's start-up has
   released and the tail current's means over three chunks of at least 0.5 us and five periods
-  lie within 0.1% of each other, and at most until 30 us (1.5 times the limit) plus the periods
+  (later ten, below) lie within 0.1% of each other, and at most until 30 us (1.5 times the limit) plus the periods
   its figure needs; then it steps the input, ends the run, or steps Vref. A fixed 33 us window at
   gear 1e-3 took 12 minutes a settle run at 20 MS/s; settling like this, 4.8 minutes at tt.
+
+### tail: a stop at a turning point of the tail's last approach
+- What: with the clock-landed start-up and the degeneration at 3.8 Mohm, the tail bench at ss_cold
+  printed no ratio: "the current still moves by -0.746% between the last two sets of 10 periods"
+  (`signoff sim signoff/housebias.toml tail vrefstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`).
+- Cause: at 5 MS/s the tail overshoots by 21% after release, comes back to 44.74 uA at 13.2 us, 0.2%
+  under its final value, and rises slowly from there; three chunks of 1 us about that turning point
+  agreed within 0.1%, so the run ended at 15 us, while the measurement compares two sets of ten
+  periods (2 us each) and allows 0.5%.
+- Fix: in settle, settle_amp, tail, vrefstep and the loop deck's reference copy the chunks are at
+  least ten periods (2 us at 5 MS/s), so that the three chunks span the measurement's two sets and
+  more.
 
 ### loop: the extracted core's operating point
 - What: with the extracted OTA, CMFB and bias, the loop bench failed its own check (Vocm 0.28 V,
@@ -400,6 +412,18 @@ run or bench that showed them.
   half (R3). Test case vref_unsettled (a 26% tail step) fails on the old measurement and is
   refused by the new. Since the bench steps Vref only once the tail has settled, ss_cold reads
   0.41% at 20 MS/s and 8.49% at 5 MS/s (vrefstep, `signoff sim ... --corner ss_cold`).
+
+### vrefstep: an overshoot read against a tail still moving
+- What: with the degeneration at 3.8 Mohm the reference loop at ff_hot, 5 MS/s crosses over near
+  45 kHz, and 8 us after the Vref step the tail had moved by 3.76% of its 5% step: the bench printed
+  an overshoot of 8.71% against a "final" value that was still rising (`signoff sim
+  signoff/housebias.toml tail vrefstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`).
+- Cause: the run went on for a fixed 8 us after the step, and the measurement took the mean of the
+  last ten periods as final without asking whether it had settled.
+- Fix: the deck goes on after the step until the tail's means over three chunks agree within 0.1%
+  again (from 4 us to 30 us after the step), and the measurement refuses a record whose last two
+  sets of ten periods differ by over 5% of the step (test case vref_slow). Rerun at 5 MS/s: ff_hot
+  0.094% of a 5.02% step, ss_cold 0.51% of 4.82%, tt 0.064% of 4.96%.
 
 ### loop: beta read 0.347 instead of 0.45
 - What: the loop bench printed beta = 0.347 at tt, 20 MS/s, where Cs = Cf = 0.5 pF and 0.1 pF of
