@@ -2,18 +2,19 @@ scref_loop: hb_scref loop gain, start-up, current and ripple
 .param vdd=1.8 fclk=20e6
 .param spd={fclk > 10e6 ? vdd : 0}
 .param tper={1/fclk}
-.param tstop=33u
+.param tramp=1u
+.param tstop={32u + tramp}
 .include design/hb_scref.spice
 .include design/hb_nov.spice
 .include design/hb_cbias.spice
 .include benches/clock_buffer.spice
 
 * start-up copy: supply ramp, CLKB through a clock buffer and hb_nov, IREF into hb_cbias
-Vddt vddt 0 pwl(0 0 1u {vdd})
-Vreft vrefs 0 pwl(0 0 1u 0.5)
+Vddt vddt 0 pwl(0 0 {tramp} {vdd})
+Vreft vrefs 0 pwl(0 0 {tramp} 0.5)
 Rreft vrefs vreft 10k
 Creft vreft 0 2p
-Vspdt spdt 0 pwl(0 0 1u {spd})
+Vspdt spdt 0 pwl(0 0 {tramp} {spd})
 Vckt ckt 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tper-0.2n} {tper})
 xbuft ckt clkbt vddt 0 bench_clock_buffer
 Cclkbt clkbt 0 20f
@@ -46,6 +47,7 @@ Rsc xac.x 0 {1/(2*carm*fclk)}
 
 .csparam tstop={tstop}
 .csparam tper={tper}
+.csparam trampv={tramp}
 .csparam fclkv={fclk}
 .csparam vddv={vdd}
 .save i(vlt) v(xac.x) v(xtr.d)
@@ -140,8 +142,9 @@ if $refreleased eq 1
     print release_ratio
   end
 end
+* Count from 1 us before the ramp's end, so the default 1 us ramp counts from t = 0.
 if kbad < kmax - 10 and $refreleased eq 1
-  let startup_us = kbad*tper*1e6
+  let startup_us = (kbad*tper - trampv)*1e6 + 1
   print startup_us
 else
   echo not settled or not released within the run: no startup_us

@@ -39,6 +39,9 @@ FIGURES = [
     ("loop", "pm_deg", "min", 60, "row phase_margin"),
 ]
 
+# supply ramps of the start-up runs beside the bench's own 1 us
+RAMPS = [("100n", 1e-7), ("100u", 1e-4)]
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -52,12 +55,24 @@ def run(folder):
                        "--out", str(out), "--at", "fclk=5e6,20e6", *at, *extra]
             print(" ".join(command), flush=True)
             subprocess.run(command, check=False)
+    # the reference's start-up from a fast and a slow supply ramp
+    for name, corner, settings, _ in CROSSINGS:
+        at = [argument for key, value in settings.items() for argument in ("--at", f"{key}={value}")]
+        for ramp, seconds in RAMPS:
+            out = folder / name / f"scref_loop_ramp_{ramp}"
+            command = ["signoff", "sim", CONFIG, "scref_loop", "--corner", corner, "--samples", "0", "-j", "4",
+                       "--out", str(out), "--at", "fclk=5e6,20e6", "--at", f"tramp={seconds}", *at]
+            print(" ".join(command), flush=True)
+            subprocess.run(command, check=False)
 
 
-def figures(folder, bench):
-    """{speed label: {figure: value}} from the run logs of one bench at one crossing."""
+def figures(folder, bench, ramp=None):
+    """{speed label: {figure: value}} from the run logs of one bench at one crossing (and supply ramp)."""
     found = {}
-    for log in sorted(Path(folder).glob(f"*/spec/{bench}/*/run.log")):
+    runs = f"{bench}_ramp_{ramp}" if ramp else "*"
+    for log in sorted(Path(folder).glob(f"{runs}/spec/{bench}/*/run.log")):
+        if not ramp and "_ramp_" in log.parts[-5]:
+            continue
         speed = "5 MS/s" if "fclk_5000000" in log.parent.name else "20 MS/s"
         values = found.setdefault(speed, {})
         for line in log.read_text(errors="replace").splitlines():
@@ -76,8 +91,11 @@ def table(folder):
              "| crossing | corner | bench | figure | bound | 20 MS/s | 5 MS/s | within |",
              "|---|---|---|---|---|---|---|---|"]
     for name, corner, settings, description in CROSSINGS:
-        for bench, figure, side, bound, source in FIGURES:
-            speeds = figures(Path(folder) / name, bench)
+        rows = [(bench, None, figure, side, bound, source) for bench, figure, side, bound, source in FIGURES]
+        rows += [(bench, ramp, figure, side, bound, source) for ramp, _ in RAMPS
+                 for bench, figure, side, bound, source in FIGURES if bench == "scref_loop"]
+        for bench, ramp, figure, side, bound, source in rows:
+            speeds = figures(Path(folder) / name, bench, ramp)
             cells, inside = [], True
             for speed in ("20 MS/s", "5 MS/s"):
                 value = speeds.get(speed, {}).get(figure)
@@ -88,7 +106,8 @@ def table(folder):
                 cells.append(f"{value:.4g}")
                 inside &= value <= bound if side == "max" else value >= bound
             limit = f"{'<=' if side == 'max' else '>='} {bound} ({source})"
-            lines.append(f"| {name} | {description} | {bench} | {figure} | {limit} | {cells[0]} | {cells[1]} | "
+            label = f"{bench}, ramp {ramp}" if ramp else bench
+            lines.append(f"| {name} | {description} | {label} | {figure} | {limit} | {cells[0]} | {cells[1]} | "
                          f"{'yes' if inside else 'no'} |")
     return "\n".join(lines) + "\n"
 

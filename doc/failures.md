@@ -491,3 +491,30 @@ run or bench that showed them.
   at every point and took four times as long. The model bench keeps the points
   inside +-0.65 V, where the output has not clipped, and stops unless they rise with Vid, reach
   +-0.4 V and leave no gap over 0.05 V.
+
+### hb_scref: start-up from a fast supply ramp
+- What: with the supplies, VREF and SPD ramping in 10 ns, the start-up hold of the reference let
+  go too early. Bench scref_loop, ff_hot, 5 MS/s, 10 ns ramp, schematic: release at 0.27 us,
+  release_ratio 0.09, peak_ratio 17.5, startup_us 27.8. The same run with the 1 us ramp read
+  release_ratio 1.06, peak_ratio 1.15 and startup_us 14.0.
+- Cause: the power-on state was never reached. Cc charges only through RZ (about 2 us), so 0.1 us
+  after the 10 ns ramp it held 0.3 V instead of VDD (O1 0.32 V, NC 0.56 V, VG 1.77 V). The
+  detector's input RS crept through the inverter threshold while the bias settled, and each early
+  pulse of RDY let the kick lift O1 to 1.2 V within 4 ns, which disturbed VBP and dropped RDY
+  again (four pulses between 0.11 and 0.16 us). When RDY stayed high, M6 found O1 at 1.2 V and took
+  VG from 1.6 to 0.98 V in 50 ns, X reached the release point at 0.28 us, and the tail ran on.
+- Attempt 1: NC pulled to VDD until the bias runs, a latch on RS, and RS held low while O1 is up
+  (O1's pull-down widened to sink Cc's charge). At ff_hot, 5 MS/s, 10 ns: release_ratio 1.01,
+  peak_ratio 1.09, startup_us 14.6, and O1 at 0.04 V, NC at 1.92 V when RDY rises. It failed at
+  ff_cold, 5 MS/s, 10 ns (release_ratio 3.0, peak_ratio 4.4) and ff_hot, 5 MS/s, 1 us (startup_us
+  16.4). The nodes showed the kick firing again and again after reaching the floor: IREF swung
+  between 0.8 and 3.5 uA during the hold, the hold let go at 1.45 times the final current, X fell
+  under the keep-off threshold, and the hold re-engaged with the copy's gate at VDD.
+- Attempt 2: RZ shorted while held, so that Cc is a plain Miller capacitor for the kick. Worse:
+  peak_ratio 19 to 30 at ff_hot and ff_cold, 5 MS/s, for both ramps. Dropped.
+- Fix: attempt 1 with the kick at 10 times instead of 20 times the difference (MPK halved). The
+  kick now settles at the floor without firing again. Bench scref_loop, schematic, 10 ns and 1 us
+  ramps at tt, ss_cold, ss_hot, ff_cold and ff_hot, 5 and 20 MS/s: release_ratio 0.92 to 1.15,
+  peak_ratio at most 1.35, startup_us at most 15.2 (ss_cold, 20 MS/s, 10 ns), phase margin and
+  ripple unchanged. For ramps other than 1 us the bench counts startup_us from 1 us before the
+  ramp's end, so the default ramp keeps its figure.
