@@ -1,12 +1,16 @@
-"""hbflow.datasheet: its readers refuse what they cannot read, and it picks the worst corner."""
+"""hbflow.datasheet: its readers refuse what they cannot read, and its figures have known answers."""
 
+import json
+import math
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from hbflow import datasheet
+from hbflow import datasheet, measure, model, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = "row,where,value,unit,netlist\n"
@@ -18,6 +22,8 @@ def write_values(folder, lines):
     path.write_text(HEADER + "".join(line + "\n" for line in lines))
     return path
 
+
+# run files
 
 def test_a_missing_values_file_fails(tmp_path):
     (tmp_path / "run").mkdir()
@@ -31,48 +37,28 @@ def test_a_missing_values_file_fails(tmp_path):
 
 @pytest.mark.parametrize("line", ["settle_20M,tt fclk=20000000.0,0.00x8,%,schematic",
                                   "settle_20M,tt fclk=20000000.0,0.0008,%",
-                                  "settle_20M,tt fclk=20000000.0,nan,%,schematic"])
+                                  "settle_20M,tt fclk=20000000.0,nan,%,schematic",
+                                  ""])
 def test_a_garbled_line_fails(tmp_path, line):
     path = write_values(tmp_path, ["settle_20M,ss_cold fclk=20000000.0,0.0077,%,schematic", line])
     with pytest.raises(datasheet.DatasheetError, match="line 3"):
         datasheet.read_values(path)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_worst_corner_is_picked_in_either_order(tmp_path, order):
-    lines = ["settle_20M,tt fclk=20000000.0,0.0008,%,schematic", "settle_20M,ss_hot fclk=20000000.0,0.0077,%,schematic",
-             "phase_margin,tt fclk=20000000.0,85.5,deg,schematic", "phase_margin,ff_cold fclk=20000000.0,84.9,deg,schematic"]
-    values = datasheet.read_values(write_values(tmp_path, lines[::order]))
-    settle = datasheet.worst_record(values["settle_20M"], {"name": "settle_20M", "max": 0.1})
-    margin = datasheet.worst_record(values["phase_margin"], {"name": "phase_margin", "min": 60})
-    assert settle["where"].startswith("ss_hot") and settle["value"] == 0.0077
-    assert margin["where"].startswith("ff_cold") and margin["value"] == 84.9
+@pytest.mark.parametrize("report", [{"verdict": "PASS", "checks": {"spec": {"items": []}}},
+                                    {"verdict": "PASS", "figures": {}, "checks": {}}])
+def test_a_report_without_a_section_fails(tmp_path, report):
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="not a sign-off report"):
+        datasheet.read_report(tmp_path / "report.json")
 
 
-def test_a_run_folder_name_follows_its_place():
-    place = datasheet.parse_where("ss_hot fclk=20000000.0 temp=-40 sample 3")
-    assert datasheet.folder_name(place) == "ss_hot_fclk_20000000.0_temp_-40_sample_3"
-    assert datasheet.parse_where("tt fclk=20000000.0, sigma of 30 samples")["statistic"] == "sigma of 30 samples"
-
-
-def test_the_spectrum_of_a_known_sine():
-    # tests/cases/sine.txt: a coherent tone with its third harmonic 70 dB down
-    times, values = datasheet.read_sine(ROOT / "tests" / "cases" / "sine.txt")
-    result = datasheet.spectrum(values, times[1] - times[0])
-    assert len(values) == 256
-    assert result["tone"] == pytest.approx(13 / 256 * 20e6)
-    assert result["spur"] == pytest.approx(3 * 13 / 256 * 20e6)
-    assert result["sfdr_db"] == pytest.approx(70.0, abs=0.2)
-
-
-def test_a_missing_or_garbled_sine_record_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.read_sine(tmp_path / "sine.txt")
-    lines = (ROOT / "tests" / "cases" / "sine.txt").read_text().splitlines()
-    lines[40] = lines[40].split()[0] + " 0.12.5"
-    (tmp_path / "sine.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(datasheet.DatasheetError, match="line 41"):
-        datasheet.read_sine(tmp_path / "sine.txt")
+def test_a_printed_figure_is_read_and_a_missing_one_fails(tmp_path):
+    (tmp_path / "post.log").write_text("itail_ua = 158.5\npm_deg = 8.3.6\nnoise = nan\n")
+    assert datasheet.logged(tmp_path, "itail_ua") == 158.5
+    for name, reason in (("ugf_mhz", "no figure ugf_mhz"), ("pm_deg", "cannot read a number"), ("noise", "no figure noise")):
+        with pytest.raises(datasheet.DatasheetError, match=reason):
+            datasheet.logged(tmp_path, name)
 
 
 def test_a_run_is_named_by_its_path_in_its_own_copy_of_the_project(tmp_path):
@@ -91,3 +77,156 @@ def test_a_run_older_than_the_pending_list_is_refused():
     datasheet.check_pending(items, "# comment\nhousebias:spec:startup  missed at ff_hot: 20.0001 us\n")
     with pytest.raises(datasheet.DatasheetError, match="has changed since the sign-off run"):
         datasheet.check_pending(items, "housebias:spec:startup  missed at ff_hot: 20.2001 us\n")
+
+
+# places and limits
+
+def test_the_worst_corner_is_picked_in_either_order(tmp_path):
+    lines = ["settle_20M,tt fclk=20000000.0,0.0008,%,schematic", "settle_20M,ss_hot fclk=20000000.0,0.0077,%,schematic",
+             "phase_margin,tt fclk=20000000.0,85.5,deg,schematic", "phase_margin,ff_cold fclk=20000000.0,84.9,deg,schematic"]
+    for order in (1, -1):
+        values = datasheet.read_values(write_values(tmp_path, lines[::order]))
+        settle = datasheet.worst_record(values["settle_20M"], {"name": "settle_20M", "max": 0.1})
+        margin = datasheet.worst_record(values["phase_margin"], {"name": "phase_margin", "min": 60})
+        assert settle["where"].startswith("ss_hot") and settle["value"] == 0.0077
+        assert margin["where"].startswith("ff_cold") and margin["value"] == 84.9
+
+
+def test_a_place_names_its_run_folder_corner_and_clock():
+    place = datasheet.parse_where("ss_hot fclk=20000000.0 temp=-40 sample 3")
+    assert place["folder"] == "ss_hot_fclk_20000000.0_temp_-40_sample_3"
+    assert place["sample"] == 3
+    assert datasheet.corner_text(place) == "ss_hot, -40 C" and datasheet.clock_text(place) == "20 MS/s"
+    statistic = datasheet.parse_where("tt fclk=5000000.0, sigma of 30 samples")
+    assert statistic["statistic"] == "sigma of 30 samples" and statistic["folder"] == "tt_fclk_5000000.0"
+    assert datasheet.corner_text(datasheet.parse_where("the bounding box of hb_ota")) == "the bounding box of hb_ota"
+    for where in ("tt fclk=fast", "tt sample x", "tt extra"):
+        with pytest.raises(datasheet.DatasheetError, match="cannot read the place"):
+            datasheet.parse_where(where)
+
+
+def test_a_value_near_its_limit_keeps_the_digits_that_show_its_side():
+    assert datasheet.number(0.0075863) == "0.007586"
+    assert datasheet.number(20.00012, {"max": 20}) == "20.0001"
+    assert datasheet.number(59.99996, {"min": 60}) == "59.99996"
+    assert datasheet.limit_text({"min": 3.8, "max": 4.2}) == ">= 3.8, <= 4.2" and datasheet.limit_text({}) == "reported"
+
+
+def test_a_figure_names_the_netlists_of_its_run_folders(tmp_path):
+    extracted = "* hb_ota, extracted by Magic\n* hb_cmfb, extracted by Magic\n.subckt hb_ota\n"
+    for folder, cells in (("tt_fclk_20000000.0", extracted), ("ss_hot_fclk_20000000.0", ".subckt hb_ota\n"),
+                          ("tt_fclk_20000000.0_sample_1", extracted), ("tt_fclk_20000000.0_sample_2", ".subckt hb_ota\n")):
+        (tmp_path / "spec" / "settle" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "settle" / folder / "cells.spice").write_text(cells)
+    run = SimpleNamespace(folder=tmp_path)
+    settle = {"name": "settle_20M", "figure": "settle.error_pct"}
+
+    def record(where, netlist="schematic"):
+        return {"where": where, "netlist": netlist}
+
+    assert datasheet.source(run, settle, record("tt fclk=20000000.0")) == ("extracted layout", ("hb_cmfb", "hb_ota"))
+    assert datasheet.source(run, settle, record("ss_hot fclk=20000000.0")) == ("schematic", ())
+    assert datasheet.source(run, settle, record("tt fclk=20000000.0 sample 1"))[0] == "extracted layout"
+    assert datasheet.source(run, {"name": "sfdr", "figure": "model.sfdr_db"}, record("ff_hot fclk=20000000.0"))[0] == "model"
+    area = {"name": "area_ota", "figure": "hb_ota.area_um2"}
+    assert datasheet.source(run, area, record("the bounding box of hb_ota", "configured"))[0] == "layout (bounding box)"
+    for where, netlist, reason in (("ff_cold fclk=20000000.0", "schematic", "0 netlists"),       # no run folder
+                                   ("tt fclk=20000000.0, sigma of 2 samples", "schematic", "2 netlists"),
+                                   ("tt fclk=20000000.0", "extracted", "not one this generator knows")):
+        with pytest.raises(datasheet.DatasheetError, match=reason):
+            datasheet.source(run, settle, record(where, netlist))
+    (tmp_path / "spec" / "settle" / "ss_hot_fclk_20000000.0" / "cells.spice").unlink()
+    datasheet.cells_source.cache_clear()
+    with pytest.raises(datasheet.DatasheetError, match="cells.spice is missing"):
+        datasheet.source(run, settle, record("ss_hot fclk=20000000.0"))
+
+
+# curves
+
+def test_the_worse_step_is_read_in_either_order(cases):
+    folder, expected = cases
+    for case in ("settle_slow_rise", "settle_slow_fall"):
+        step = datasheet.worst_step(raw.read(folder / case / "settle.raw")[0])
+        slower = max(expected[case]["error_rise_pct"], expected[case]["error_fall_pct"])
+        assert step["error"] == pytest.approx(slower, rel=0.02), case
+        assert step["error"] == pytest.approx(measure.settle(folder / case)["error_pct"], rel=1e-9), case
+        assert step["final"] == pytest.approx(0.4 if case == "settle_slow_rise" else -0.4, rel=1e-3), case
+        assert step["period"] == pytest.approx(50e-9, rel=1e-6)
+
+
+def test_the_start_up_curve_of_a_known_tail(cases):
+    folder, expected = cases
+    ends, means, final, start_up = datasheet.tail_means(raw.read(folder / "settle_tau" / "settle.raw")[0])
+    assert final == pytest.approx(160e-6, rel=1e-3)
+    assert abs(1e6 * start_up - expected["settle_tau"]["startup_us"]) <= expected["settle_tau"]["period_us"]
+    assert len(ends) == len(means) and np.all(np.diff(ends) > 0)
+    assert 1e6 * start_up == pytest.approx(measure.settle(folder / "settle_tau")["startup_us"], rel=1e-9)
+
+
+def two_pole_loop():
+    """60 dB at DC, poles at 100 kHz and 300 MHz: unity where (1 + f^2 / 1e10) (1 + f^2 / 9e16) = 1e6,
+    a quadratic in f^2, and a margin of 180 deg less both poles' phase there."""
+    a, b, c = 1 / 9e26, 1 / 1e10 + 1 / 9e16, 1 - 1e6
+    ugf = math.sqrt(-2 * c / (b + math.sqrt(b * b - 4 * a * c)))
+    return ugf, 180 - math.degrees(math.atan(ugf / 1e5)) - math.degrees(math.atan(ugf / 3e8))
+
+
+def loop_run(folder, pm_logged, pm_values):
+    """A datasheet loop run of the two-pole loop, printing pm_logged and judged at pm_values."""
+    run = folder / "loop" / "spec" / "loop" / "tt_fclk_20000000.0_temp_27"
+    run.mkdir(parents=True)
+    frequency = np.logspace(3, 10, 1401)
+    loop = 1000 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 3e8))
+    data = np.column_stack([frequency, 20 * np.log10(np.abs(loop)), np.degrees(np.angle(loop))])
+    raw.write(run / "loop_ac.raw", "AC Analysis", ["frequency", "tdb", "tph"], ["frequency", "decibel", "degree"], data)
+    (run / "run.log").write_text(f"pm_deg = {pm_logged:.6f}\nugf_mhz = 97.0\ndc_gain_db = 60\n")
+    (folder / "loop" / "spec" / "values.csv").write_text(HEADER + f"phase_margin,tt fclk=20000000.0 temp=27,{pm_values:.6f},deg,schematic\n")
+    return folder / "loop"
+
+
+def test_the_loop_gain_of_a_known_two_pole_loop(tmp_path):
+    ugf, margin = two_pole_loop()
+    assert 95e6 < ugf < 100e6 and 70 < margin < 75
+    run = SimpleNamespace(corners=[{"name": "tt", "temp": 27}], record=lambda row, where: margin + 0.3)
+    loop = datasheet.read_loop(loop_run(tmp_path, margin, margin), run)
+    assert loop["ugf"] == pytest.approx(ugf, rel=1e-3)
+    assert loop["margin_deg"] == pytest.approx(margin, abs=0.05)
+    assert loop["pm_signoff"] == margin + 0.3 and loop["ugf_mhz"] == 97.0 and loop["path"].name == "loop_ac.raw"
+
+
+@pytest.mark.parametrize("logged, judged, signed_off, reason", [
+    (0, -0.1, 0, "no phase_margin value of its own"),  # signoff did not accept the run's figure
+    (1, 1, 1, "the curve's phase margin"),             # the printed margin is not the curve's
+    (0, 0, 0.7, "not of the same design"),             # the sign-off run's margin is another design's
+    (0, 0, -0.7, "not of the same design"),
+])
+def test_a_loop_run_that_disagrees_fails(tmp_path, logged, judged, signed_off, reason):
+    _, margin = two_pole_loop()
+    run = SimpleNamespace(corners=[{"name": "tt", "temp": 27}], record=lambda row, where: margin + signed_off)
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.read_loop(loop_run(tmp_path, margin + logged, margin + judged), run)
+
+
+def test_the_spectrum_of_a_known_sine():
+    # tests/cases/sine.txt: a coherent tone with its third harmonic 70 dB down
+    times, values = np.loadtxt(ROOT / "tests" / "cases" / "sine.txt", skiprows=2, unpack=True)
+    result = datasheet.spectrum(values, times[1] - times[0])
+    assert len(values) == 256
+    assert result["tone"] == pytest.approx(13 / 256 * 20e6)
+    assert result["spur"] == pytest.approx(3 * 13 / 256 * 20e6)
+    assert result["sfdr_db"] == pytest.approx(70.0, abs=0.2)
+
+
+def test_a_missing_garbled_or_uneven_sine_record_fails(tmp_path):
+    run = SimpleNamespace(folder=tmp_path, values={}, date="")
+    record = tmp_path / "spec" / "model" / "tt_fclk_20000000.0" / "sine_record.txt"
+    with pytest.raises(model.ModelError, match="cannot be read"):
+        datasheet.spectrum_section(run, None, [], True)
+    lines = (ROOT / "tests" / "cases" / "sine.txt").read_text().splitlines()[2:]
+    record.parent.mkdir(parents=True)
+    record.write_text("\n".join(lines[:40] + [lines[40].split()[0] + " 0.12.5"] + lines[41:]) + "\n")
+    with pytest.raises(model.ModelError, match=":41:"):
+        datasheet.spectrum_section(run, None, [], True)
+    record.write_text("\n".join(lines[:100] + [f"{float(line.split()[0]) + 1e-9:.9e} {line.split()[1]}" for line in lines[100:110]]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="not evenly spaced"):
+        datasheet.spectrum_section(run, None, [], True)
