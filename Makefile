@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .SECONDEXPANSION:
-.PHONY: all typical test pytest signoff clean layout layout-png tolerance crossings model-params harmonics datasheet ctrl ctrl-flow
+.PHONY: all typical test pytest signoff clean layout layout-png tolerance crossings model-params harmonics datasheet ctrl ctrl-flow cost
 
 all: typical
 
@@ -61,6 +61,11 @@ datasheet: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk=20e6 --at temp=27 -j 1 --out build/datasheet/loop
 	$(PYTHON) -m hbflow.datasheet build/signoff/housebias build/datasheet doc
 
+# The README's table of CI's cost, from the build folder of a `.ci/run` (BUILD=../ci-clone/build).
+BUILD ?= build
+cost:
+	$(PYTHON) -m hbflow.cost $(BUILD) README.md
+
 # The mode logic's benches alone, outside a sign-off run.
 ctrl:
 	$(PYTHON) -m hbflow.ctrl build/ctrl
@@ -68,12 +73,17 @@ ctrl:
 ctrl-flow:
 	$(PYTHON) -m hbflow.ctrl_flow build/ctrl_flow
 
-# Each configuration's verdict is the last line of its log; all of them must be PASS or OPEN.
+# Each configuration's verdict is the last line of its log; all of them must be PASS or OPEN. The
+# drawn blocks' configurations run beside the stage's, on two cores each, and fill the cores that its
+# last runs leave idle.
+BLOCKS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: layout
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/signoff_$$name.log; \
-	done
+	for config in $(BLOCKS); do \
+	  $(SIGNOFF) run $$config -j 2 > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff_$$(basename $(CONFIG) .toml).log; \
+	wait
+	@for config in $(BLOCKS); do cat build/signoff_$$(basename $$config .toml).log; done
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "$$name: $$(tail -n 1 build/signoff_$$name.log)"; exit 1; }; \

@@ -69,12 +69,23 @@ Ep2 p2 0 xdut.p2 0 1
 .tran 0.1n {tstop} 0 {tper/10}
 
 .control
-option reltol=$&tolrel chgtol=$&tolchg
+* Loose integration until the start-up hold lets go: no figure of this bench is read before it,
+* and the settled tail is integrated at the bench's own tolerances.
+option reltol=1e-2 chgtol=$&tolchg
+let dhalf = vddv/2
+let tarm = 2e-6
+stop when time = $&tarm
+run
+stop when v(xdut.xref.d) < $&dhalf
+resume
+delete all
+option reltol=$&tolrel
 * start-up, until the reference's start-up has released and the tail current's means over its last
 * three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
-let tcheck = 4e-6
+let points = length(time)
+let tcheck = max(4e-6, time[points - 1] + chunk)
 stop when time = $&tcheck
-run
+resume
 while tcheck lt tlast
   let points = length(time)
   let tnow = time[points - 1]

@@ -56,8 +56,9 @@ Cln outn 0 0.5p
 .tran 0.1n {tlast} 0 5n
 
 .control
-* each speed until the reference's start-up has released and the tail current's means over its last
-* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
+* Each speed until the reference's start-up has released and the tail current's means over its last
+* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other. The integration is
+* loose until the start-up hold lets go: the ratio is read from the settled tails alone.
 foreach speed 20 5
   if $speed eq 5
     alterparam fsel=5e6
@@ -69,10 +70,19 @@ foreach speed 20 5
   end
   let tlast = 30e-6 + 21e-6/$speed
   delete all
-  option reltol=$&tolrel chgtol=$&tolchg
-  let tcheck = 4e-6
-  stop when time = $&tcheck
+  option reltol=1e-2 chgtol=$&tolchg
+  let dhalf = vddv/2
+  let tarm = 2e-6
+  stop when time = $&tarm
   run
+  stop when v(xdut.xref.d) < $&dhalf
+  resume
+  delete all
+  option reltol=$&tolrel
+  let points = length(time)
+  let tcheck = max(4e-6, time[points - 1] + chunk)
+  stop when time = $&tcheck
+  resume
   while tcheck lt tlast
     let points = length(time)
     let tnow = time[points - 1]
