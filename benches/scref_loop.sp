@@ -149,5 +149,21 @@ if kbad < kmax - 10 and $refreleased eq 1
 else
   echo not settled or not released within the run: no startup_us
 end
+* the same to 0.1%, as the stage benches wait after power-on
+let kbad3 = 0
+let k = kmax
+while k >= 1
+  if abs(means[k-1]/ifin - 1) > 0.001
+    let kbad3 = k
+    break
+  end
+  let k = k - 1
+end
+if kbad3 < kmax - 10 and $refreleased eq 1
+  let settle_us = (kbad3*tper - trampv)*1e6 + 1
+  print settle_us
+else
+  echo not settled to 0.1% or not released within the run: no settle_us
+end
 .endc
 .end

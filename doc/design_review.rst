@@ -2,7 +2,8 @@ Design review
 =============
 
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
-review's case 1, the later-work plan's L1-L5) and of the review of the first cut (F1-F7), with its failing case, its severity,
+review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7) and of the start-up from a
+fast supply ramp (S1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
 `signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 03:33 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
@@ -195,3 +196,15 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        2:1) against a fixed fraction of VDD, sensing the CLKB pin ahead of any gating.
      - The clkstop bench at every corner, no detection at 5 MS/s at the shortest timeout, when built
        (pending power_down).
+   * - S1
+     - Start-up from a fast supply ramp: with the supplies, VCM, VREF and SPD ramping in 10 ns at
+       ff_hot, 5 MS/s, the start-up hold let go 0.3 us after the ramp, and IREF and the tail ran on
+       to 12-15 times their final values until the transient stopped converging. Cc charged only
+       through RZ, so the power-on state was never reached, and the bias-running flag chattered.
+     - high
+     - Cc charged from VDD past RZ until the bias runs, the running flag latched and raised only
+       once O1 is down, the kick at 10 times the difference instead of 20 (failure notes, three
+       attempts). scref_loop at every corner and both speeds with 10 ns and 1 us ramps: release
+       ratio 0.92-1.15, peak ratio at most 1.35, start-up at most 15.2 us (schematic).
+     - Rows ramp_startup (at most 16 us), ramp_release (0.75-1.25) and ramp_peak (at most 2) with a
+       10 ns ramp, every corner and both speeds; make crossings with 100 ns and 100 us ramps.

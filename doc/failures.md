@@ -305,6 +305,60 @@ run or bench that showed them.
 - Fix: nf = 2 in the schematic, as drawn. Schematic and layout then agree (3.73 at tt, 5 MS/s).
   The supply ratio stays at 3.98 IREF at ff_hot, 5 MS/s, under its 4.
 
+### hb_scref: start-up from a fast supply ramp
+- What: with the supplies, VREF and SPD ramping in 10 ns, the start-up hold of the reference let
+  go too early. Bench scref_loop, ff_hot, 5 MS/s, 10 ns ramp, schematic: release at 0.27 us,
+  release_ratio 0.09, peak_ratio 17.5, startup_us 27.8. The same run with the 1 us ramp read
+  release_ratio 1.06, peak_ratio 1.15 and startup_us 14.0.
+- Cause: the power-on state was never reached. Cc charges only through RZ (about 2 us), so 0.1 us
+  after the 10 ns ramp it held 0.3 V instead of VDD (O1 0.32 V, NC 0.56 V, VG 1.77 V). The
+  detector's input RS crept through the inverter threshold while the bias settled, and each early
+  pulse of RDY let the kick lift O1 to 1.2 V within 4 ns, which disturbed VBP and dropped RDY
+  again (four pulses between 0.11 and 0.16 us). When RDY stayed high, M6 found O1 at 1.2 V and took
+  VG from 1.6 to 0.98 V in 50 ns, X reached the release point at 0.28 us, and the tail ran on.
+- Attempt 1: NC pulled to VDD until the bias runs, a latch on RS, and RS held low while O1 is up
+  (O1's pull-down widened to sink Cc's charge). At ff_hot, 5 MS/s, 10 ns: release_ratio 1.01,
+  peak_ratio 1.09, startup_us 14.6, and O1 at 0.04 V, NC at 1.92 V when RDY rises. It failed at
+  ff_cold, 5 MS/s, 10 ns (release_ratio 3.0, peak_ratio 4.4) and ff_hot, 5 MS/s, 1 us (startup_us
+  16.4). The nodes showed the kick firing again and again after reaching the floor: IREF swung
+  between 0.8 and 3.5 uA during the hold, the hold let go at 1.45 times the final current, X fell
+  under the keep-off threshold, and the hold re-engaged with the copy's gate at VDD.
+- Attempt 2: RZ shorted while held, so that Cc is a plain Miller capacitor for the kick. Worse:
+  peak_ratio 19 to 30 at ff_hot and ff_cold, 5 MS/s, for both ramps. Dropped.
+- Fix: attempt 1 with the kick at 10 times instead of 20 times the difference (MPK halved). The
+  kick now settles at the floor without firing again. Bench scref_loop, schematic, 10 ns and 1 us
+  ramps at tt, ss_cold, ss_hot, ff_cold and ff_hot, 5 and 20 MS/s: release_ratio 0.92 to 1.15,
+  peak_ratio at most 1.35, startup_us at most 15.2 (ss_cold, 20 MS/s, 10 ns), phase margin and
+  ripple unchanged. For ramps other than 1 us the bench counts startup_us from 1 us before the
+  ramp's end, so the default ramp keeps its figure.
+
+### hb_scref: slow creep after the start-up hold lets go
+- What: the stage benches wait for IREF to hold within 0.1%, and after the hold lets go IREF
+  overshoots and creeps back. Bench scref_loop (settle_us, the 0.1% time), schematic, 1 us ramp:
+  15.6 us at tt for both speeds, 15.4 and 18.55 at ss_cold, 12.8 and 14.65 at ss_hot, 14.2 and
+  9.6 at ff_cold, 17.8 and 16.0 at ff_hot (5 and 20 MS/s).
+- Cause: at tt, 20 MS/s, the hold lets go at 4.41 us with VG 6.8 mV under its final 0.7137 V,
+  and VG falls 8 mV more in the next 50 ns: the ramp's charge still held in O1 (33 mV above its
+  running value) and in RZ (25 mV) drains through the second stage. IREF peaks at 1.185 times its
+  final value, and the loop then integrates X's excess back with its own time constant of about
+  2.5 us (crossover 59 kHz), which 5 MS/s sets: X's pole there is at 0.32 MHz.
+- Attempt 1: a faster loop after release. RDEG split into 1.27 and 2.53 Mohm, the larger part
+  shorted by two PMOS switches from release until a timer (0.17 pF charged by Ib/16) passes about
+  0.7 V. settle_us rose to 18.0 (tt, 20 MS/s) and 20.4 (tt, 5 MS/s), startup_us fell to 7.05 and
+  8.4. IREF held 0.4% low while boosted (0.9961 at 9 us, tt, 20 MS/s), then crept back after the
+  boost, with a step of +0.4% as it ended. A nA into O1 is an input offset of nA times RDEG/2,
+  so a larger gm moves X's average by about 2 mV. The loop's AC copy with the boost held on read
+  42.7 deg at ff_cold, 5 MS/s.
+- Attempt 2: the same boost at 2 times, stopped unfinished to keep to three cores.
+- Attempt 3: attempt 1 with a 0.05 pF timer, so the boost ends 1.2-2.5 us after release, before
+  its offset matters. settle_us 10.55 at tt, 20 MS/s (startup_us 8.5, peak_ratio 1.21,
+  release_ratio 1.01) and 14.0 at tt, 5 MS/s (startup_us 10.6, peak_ratio 1.07), but iref_ua fell
+  0.1% (9.926 to 9.916 uA at 20 MS/s), the normal loop lost 1.0-1.7 deg, and the boosted loop
+  keeps the 42.7 deg at ff_cold, 5 MS/s. Not run at the other corners.
+- Outcome: no fix after three attempts; the design is unchanged. The next try should leave the
+  first stage's offset alone (a boost through Cc, or a landing that drains the ramp's charge in O1
+  before release).
+
 ### Layouts of hb_ota, hb_cmfb and hb_cbias
 - hb_ota: LVS left the tail's drain on its own net (a via2 missing on the TAIL strap); ring
   corners broke contact and metal 1 spacing where the generator put contacts on four sides (now
@@ -462,6 +516,36 @@ run or bench that showed them.
   its mismatch sample across the two, so the ratio is one circuit's. 4.3 minutes at tt, ratio
   3.972 (`signoff sim ... tail --corner tt`).
 
+### settle: over its cost budget of 0.6 of one run at tt, 20 MS/s
+- What: CI must cost half its processor time, and one settle run at tt, 20 MS/s, at most 0.6 of
+  its time before (265 s). Measured on copies of the deck that `signoff sim ... settle --corner tt
+  --at fclk=20e6` writes (extracted core, the rest schematic), run side by side so that they share
+  the machine's load: 207 s of analysis alone, 162 s of it the warm-up to 15.0 us and 46 s the 22
+  step periods at reltol 1e-4. A tenfold tighter run (reltol 3e-4, charge tolerance 1e-15) gives
+  the same itail_ua (158.09 against 158.10 uA) and startup_us (10.35 us).
+- Cause: the warm-up is the start-up (the hold lets go at 3.8 us) and the reference loop's creep
+  from 1.18 times the final tail back to it, about 2.5 us a time constant, until the means of three
+  0.5 us chunks agree within 0.1%. Each period costs some 130 accepted and 45 rejected time points
+  at 4.2 Newton iterations each, set by the clock edges of both phase generators, the twelve
+  switches and the reference's arms.
+- Attempt 1: device bypass (bypass=1) through the warm-up: 0.79 of the run's time, but itail_ua
+  157.33 uA (-0.49%), startup_us 10.55 us and power_mw -1.5%; with bypass in the steps too (0.72),
+  the settling error moved from 0.0018 to 0.0027%. Not kept.
+- Attempt 2: reltol 1e-2 through the warm-up: 0.63 of the time (half the Newton iterations), but
+  itail_ua 157.85 uA (-0.16%) and startup_us 11.35 us; at 6e-3, 157.85 uA and 10.50 us. Not kept.
+- Attempt 3: reltol 1e-2 until the start-up hold lets go, the bench's own after it: 0.81 of the
+  time, itail_ua 158.12 uA, but startup_us 10.20 us, release_ratio 1.003 (1.008) and
+  startup_peak_ratio 1.177 (1.181), since the landing is integrated more coarsely. Not kept in
+  settle, which prints those figures; kept in tail, vrefstep and settle_amp, which read nothing
+  before the hold lets go (tt: ratio 3.9731 against 3.9730, overshoot_pct 0.352 against 0.353,
+  error_max_pct 0.00160 against 0.00161; 0.88, 0.90 and 0.94 of their times).
+- Attempt 4: CLK held high through the warm-up: 0.82 of the warm-up's time (0.52 with bypass),
+  but startup_us must be taken with both clocks running. CLK held low from power-on leaves the
+  OTA's summing nodes unreset at 0 V and the tail at 0.16 uA at 6 us.
+- Outcome: the deck's numerics give no cut that keeps its figures, and the run stays over its
+  budget. What remains is the creep itself, a property of the reference's start-up; three attempts
+  on it are recorded under hb_scref (slow creep after the start-up hold lets go), none kept.
+
 ## Model
 
 ### model: a refused fit was no catch of the planted reference fault
@@ -491,30 +575,3 @@ run or bench that showed them.
   at every point and took four times as long. The model bench keeps the points
   inside +-0.65 V, where the output has not clipped, and stops unless they rise with Vid, reach
   +-0.4 V and leave no gap over 0.05 V.
-
-### hb_scref: start-up from a fast supply ramp
-- What: with the supplies, VREF and SPD ramping in 10 ns, the start-up hold of the reference let
-  go too early. Bench scref_loop, ff_hot, 5 MS/s, 10 ns ramp, schematic: release at 0.27 us,
-  release_ratio 0.09, peak_ratio 17.5, startup_us 27.8. The same run with the 1 us ramp read
-  release_ratio 1.06, peak_ratio 1.15 and startup_us 14.0.
-- Cause: the power-on state was never reached. Cc charges only through RZ (about 2 us), so 0.1 us
-  after the 10 ns ramp it held 0.3 V instead of VDD (O1 0.32 V, NC 0.56 V, VG 1.77 V). The
-  detector's input RS crept through the inverter threshold while the bias settled, and each early
-  pulse of RDY let the kick lift O1 to 1.2 V within 4 ns, which disturbed VBP and dropped RDY
-  again (four pulses between 0.11 and 0.16 us). When RDY stayed high, M6 found O1 at 1.2 V and took
-  VG from 1.6 to 0.98 V in 50 ns, X reached the release point at 0.28 us, and the tail ran on.
-- Attempt 1: NC pulled to VDD until the bias runs, a latch on RS, and RS held low while O1 is up
-  (O1's pull-down widened to sink Cc's charge). At ff_hot, 5 MS/s, 10 ns: release_ratio 1.01,
-  peak_ratio 1.09, startup_us 14.6, and O1 at 0.04 V, NC at 1.92 V when RDY rises. It failed at
-  ff_cold, 5 MS/s, 10 ns (release_ratio 3.0, peak_ratio 4.4) and ff_hot, 5 MS/s, 1 us (startup_us
-  16.4). The nodes showed the kick firing again and again after reaching the floor: IREF swung
-  between 0.8 and 3.5 uA during the hold, the hold let go at 1.45 times the final current, X fell
-  under the keep-off threshold, and the hold re-engaged with the copy's gate at VDD.
-- Attempt 2: RZ shorted while held, so that Cc is a plain Miller capacitor for the kick. Worse:
-  peak_ratio 19 to 30 at ff_hot and ff_cold, 5 MS/s, for both ramps. Dropped.
-- Fix: attempt 1 with the kick at 10 times instead of 20 times the difference (MPK halved). The
-  kick now settles at the floor without firing again. Bench scref_loop, schematic, 10 ns and 1 us
-  ramps at tt, ss_cold, ss_hot, ff_cold and ff_hot, 5 and 20 MS/s: release_ratio 0.92 to 1.15,
-  peak_ratio at most 1.35, startup_us at most 15.2 (ss_cold, 20 MS/s, 10 ns), phase margin and
-  ripple unchanged. For ramps other than 1 us the bench counts startup_us from 1 us before the
-  ramp's end, so the default ramp keeps its figure.
