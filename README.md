@@ -47,13 +47,15 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 ## Start-up
 
 The reference holds its loop from power-on. Until both halves of the error amplifier's bias carry
-current, VG is held at VDD (MR off) and the amplifier's Miller node at VSS. A kick then drives the
-Miller node, and so VG, until a full copy of MR carries 4 Ib, which lies under every final current.
-From there a 37 fF capacitor charged to VDD is shared with the Miller node once a bias clock
-period, so MR grows by e in about ten periods at every speed, while the first stage sees X on both
-inputs. The hold lets go once X is within n Ut ln12 (70-110 mV) of VREF. Since X lags MR by 2.5
-clock periods at every speed, the clock sets where MR lands. No preset current and no setting of
-SPD enters the start-up.
+current, VG is held at VDD (MR off) and the amplifier's Miller node at VSS. The Miller capacitor is
+charged to VDD directly rather than through its zero resistor, and the bias counts as running only
+once the Miller node is down, so a supply ramp of 10 ns reaches the same power-on state as one of
+100 us. A kick then drives the Miller node, and so VG, until a full copy of MR carries 4 Ib, which
+lies under every final current. From there a 37 fF capacitor charged to VDD is shared with the
+Miller node once a bias clock period, so MR grows by e in about ten periods at every speed, while
+the first stage sees X on both inputs. The hold lets go once X is within n Ut ln12 (70-110 mV) of
+VREF. Since X lags MR by 2.5 clock periods at every speed, the clock sets where MR lands. No preset
+current and no setting of SPD enters the start-up.
 
 ## Results
 
@@ -98,15 +100,14 @@ The column tt gives the row's value at the typical corner, at each speed where t
 | goal tail_spread_20M_pct | tail_spread_20M_pct | <= 35 | 25.82 |  | the goal's formula over this run's rows | | the rows above | met |
 <!-- results: end -->
 
-The CI run behind this table (`.ci/run` on a clean clone, 2026-12-25 03:33 UTC: pytest, the layout
-and the four configurations with `-j 8` on this machine's 8 cores) took 45 min 25 s of wall-clock
-time and 288 min of processor time, its first 15 minutes beside a faults-only run on the same
-machine; the run before it, alone, took 40 min 26 s (279 min). That is over the 30 minutes that CI aims at.
-The tail figures need gear integration with a tight charge tolerance (about twice the time points
-of trapezoidal integration), and the 30-sample mismatch run of settle alone took about 160 of
-the 338 processor minutes of an earlier run (2026-12-24); the benches already end or step as soon as the tail current has
-settled rather than after fixed windows. Rows open or missed stand in signoff/pending with their
-figures and reasons; their causes are in doc/failures.md.
+## CI
+
+`.ci/run` runs pytest, builds the layout and runs the four configurations, the stage's on all 8
+cores and the three drawn blocks' beside it on two cores each. Its cost, from the logs of the run
+behind the results table:
+
+<!-- cost: begin -->
+<!-- cost: end -->
 
 ## Layout
 
@@ -177,6 +178,7 @@ and a 5% derate.
     make ctrl        the mode logic's testbench and reset test alone
     make ctrl-flow   hb_ctrl through the stock OpenROAD flow alone
     make datasheet   doc/datasheet.md and its plots, from the last sign-off run and one loop run
+    make cost        the CI section's cost table, from the build folder of a .ci/run (BUILD=...)
 
 `.ci/run` installs what these use (numpy and pytest in build/venv; make, ngspice, Magic, Netgen
 and KLayout where they are missing; Icarus Verilog 13, Yosys, OpenROAD and OpenROAD-flow-scripts
