@@ -331,6 +331,14 @@ run or bench that showed them.
   peak_ratio at most 1.35, startup_us at most 15.2 (ss_cold, 20 MS/s, 10 ns), phase margin and
   ripple unchanged. For ramps other than 1 us the bench counts startup_us from 1 us before the
   ramp's end, so the default ramp keeps its figure.
+- Open: with a 100 us supply ramp (make crossings, schematic) the hold lets go before the supply has
+  reached its final level, at 80.9 us of the ramp (1.31 V of 1.62 V) at ff, 85 C, 1.62 V, res and
+  cap high, 20 MS/s, and IREF then follows the supply up: release_ratio 0.703 and 0.728 (20 and
+  5 MS/s) there, 0.659 at 20 MS/s with res and cap low, against 0.75; peak_ratio up to 1.89 (ff,
+  -40 C, 1.98 V, res and cap high, 5 MS/s) against 2. Every 10 ns, 100 ns and 1 us ramp and every
+  other crossing of the 100 us ramp stay within the budget, and startup_us, counted from 1 us
+  before the ramp's end, is at most 14.6 us. A release that waits for the supply needs a supply detector of its own, not
+  built yet; the case stands in signoff/pending.
 
 ### hb_scref: slow creep after the start-up hold lets go
 - What: the stage benches wait for IREF to hold within 0.1%, and after the hold lets go IREF
