@@ -5,7 +5,7 @@ Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5
 review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7) and of the start-up from a
 fast supply ramp (S1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 03:33 UTC; its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 18:07 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
@@ -22,10 +22,11 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        overshoot after a 5% Vref step.
      - high
      - C2 = 2 pF, MR in weak inversion, slow two-stage Miller error amplifier on its own bias.
-       ref_pm_deg 54.0 deg (ff_cold, 5 MS/s) to 80.6 deg (ff_hot, 20 MS/s) in the signoff run; the
-       plan's 60 deg at 5 MS/s is missed at ff_cold (pending reference_pm_5M), while the binding
-       overshoot row holds (8.26% worst, ss_cold, 5 MS/s).
-     - Rows tail_overshoot and startup, every corner and both speeds; design bench scref_loop.
+       With RDEG at 3.8 Mohm, ref_pm_deg is 65.4 deg at worst (ff_cold, 5 MS/s) in the signoff run
+       and 60.76 deg at the crossing ss, -40 C, 1.62 V, res and cap low (make crossings); the
+       binding overshoot row holds (0.57% worst, ss_cold, 5 MS/s).
+     - Rows tail_overshoot, startup and ref_phase_margin, every corner and both speeds; make
+       crossings.
    * - R2
      - Transmission gates off near mid-supply at 1.62 V: 37.6 kohm at ss, -40 C.
      - high

@@ -155,7 +155,7 @@ def table(folder, config="signoff/housebias.toml"):
                    if record["where"].split(" ")[0] == "tt" and "sample" not in record["where"]]
         if not found:
             typical = [(where, number) for where, number in logged.items() if where.split(" ")[0] == "tt" and number is not None]
-        typical = ", ".join(f"{number:.4g}" + (f" at {float(where.split('fclk=')[1]) / 1e6:g} MS/s" if "fclk=" in where and len(typical) > 1 else "")
+        typical = ", ".join(f"{number:.4g}" + (f" at {float(where.split('fclk=')[1].split()[0]) / 1e6:g} MS/s" if "fclk=" in where and len(typical) > 1 else "")
                             for where, number in sorted(typical, key=lambda item: item[0])) or "none"
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name} | {row['figure']} | {limit} | {value} | {row.get('unit', '')} | {where} | {typical} | {source} | {status}{stretch} |")

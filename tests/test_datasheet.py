@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hbflow import datasheet, measure, model, raw
+from hbflow import datasheet, measure, model, raw, results
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = "row,where,value,unit,netlist\n"
@@ -230,3 +230,15 @@ def test_a_missing_garbled_or_uneven_sine_record_fails(tmp_path):
     record.write_text("\n".join(lines[:100] + [f"{float(line.split()[0]) + 1e-9:.9e} {line.split()[1]}" for line in lines[100:110]]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="not evenly spaced"):
         datasheet.spectrum_section(run, None, [], True)
+
+
+def test_the_results_table_reads_the_clock_of_a_place_with_more_settings(tmp_path):
+    # a tt place that also sets the supply ramp, as the rows ramp_startup and kin do
+    folder = tmp_path / "run"
+    write_values(folder, ["ramp_startup,tt fclk=20000000.0 tramp=1e-08,11.39,us,schematic",
+                          "ramp_startup,tt fclk=5000000.0 tramp=1e-08,10.99,us,schematic"])
+    (folder / "report.json").write_text('{"verdict": "PASS", "figures": {}, "checks": {"spec": {"items": []}}}')
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "ramp_startup"\nfigure = "scref_loop.startup_us"\nmax = 16\nunit = "us"\n')
+    text = results.table(folder, config)
+    assert "| 11.39 at 20 MS/s, 10.99 at 5 MS/s |" in text
