@@ -127,8 +127,8 @@ Checks that took 30 s or more:
 | housebias | faults | pass | 6.9 |
 | hb_cmfb | spec | pass | 1.4 |
 
-Processor time of the simulations by bench. Each run is one thread, but for the command bench model,
-which runs three decks at once at tt, so its figure is its wall time.
+Processor time of the simulations by bench. Each run is one thread except those of the command bench
+model, which runs three decks at once at tt, so its figure is wall time.
 
 | configuration | check | bench | runs | processor min | longest run, min |
 |---|---|---|---|---|---|
