@@ -27,7 +27,8 @@ Vsst vsst 0 0
 
 * reference copy, on its own supply (refon = 0 turns it off)
 Vddr vddr 0 pwl(0 0 1u {vdd*refon})
-Vspdr spdr 0 pwl(0 0 1u {fclk > 10e6 ? vdd*refon : 0})
+Vspd1r spd1r 0 pwl(0 0 1u {fclk > 15e6 ? vdd*refon : 0})
+Vspd0r spd0r 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd*refon : 0})
 * Non-overlapping unit phases: PB1 high in the first half period, PB2 in the second, tgap apart.
 Vu1 u1 0 pulse(0 1 {tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
 Vu2 u2 0 pulse(0 1 {tper/2+tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
@@ -35,7 +36,7 @@ Bpb1 pb1 0 v=v(u1)*v(vddr)
 Bpb1b pb1b 0 v=(1-v(u1))*v(vddr)
 Bpb2 pb2 0 v=v(u2)*v(vddr)
 Bpb2b pb2b 0 v=(1-v(u2))*v(vddr)
-xrefc vref pb1 pb1b pb2 pb2b spdr irefc vddr 0 hb_scref
+xrefc vref pb1 pb1b pb2 pb2b spd1r spd0r irefc vddr 0 hb_scref
 Virefc irefc irefl 0
 xbiasc irefl vbtc vbnc vbpc vbplc vcmic vddr 0 hb_cbias
 
@@ -118,9 +119,21 @@ Bfclk nfclk 0 v={fclk}
 * of at least 0.5 us and ten periods lie within 0.1% of each other, or to 30 us (1.5 times the
 * start-up limit); IREF is the mean of the last chunk, and a copy still held is named in the log.
 save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
-let tcheck = 4e-6
-stop when time = $&tcheck
+* Loose integration until the start-up hold lets go: nothing before it is read, and IREF settles
+* after it at the default tolerance.
+option reltol=1e-2
+let dhalf = vddv/2
+let tarm = 2e-6
+stop when time = $&tarm
 run
+stop when v(xrefc.d) < $&dhalf
+resume
+delete all
+option reltol=1e-3
+let points = length(time)
+let tcheck = max(4e-6, time[points - 1] + chunk)
+stop when time = $&tcheck
+resume
 while tcheck lt 30e-6 - chunk/2
   let points = length(time)
   let tnow = time[points - 1]
@@ -212,15 +225,33 @@ else
   let noise_in_uvrms = sqrt(ktc_uv^2+amp_uv^2)
   print amp_uv ktc_uv noise_in_uvrms
   set wr_singlescale
-  set wr_vecnames
   alter vkfb dc=0
-  dc vdi 0 1m 4u
+* Each half in 4 uV steps to 0.4 mV, where the output is within 0.65 V at every corner but ss_hot,
+* then in 20 uV steps to 1 mV: past its clipping most points need gmin stepping, and at tt, 20 MS/s
+* the 150 points from 0.4 to 1 mV took 19 of each half's 24 s in 4 uV steps.
+  dc vdi 0 0.4m 4u
   let vout = v(oa)-v(ob)
   let vid = v(sn)-v(sp)
+  set wr_vecnames
+  unset appendwrite
   wrdata transfer_up.txt vout vid
-  dc vdi 0 -1m -4u
+  dc vdi 0.42m 1m 20u
   let vout = v(oa)-v(ob)
   let vid = v(sn)-v(sp)
+  unset wr_vecnames
+  set appendwrite
+  wrdata transfer_up.txt vout vid
+  dc vdi 0 -0.4m -4u
+  let vout = v(oa)-v(ob)
+  let vid = v(sn)-v(sp)
+  set wr_vecnames
+  unset appendwrite
+  wrdata transfer_down.txt vout vid
+  dc vdi -0.42m -1m -20u
+  let vout = v(oa)-v(ob)
+  let vid = v(sn)-v(sp)
+  unset wr_vecnames
+  set appendwrite
   wrdata transfer_down.txt vout vid
 end
 .endc

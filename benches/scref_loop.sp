@@ -1,6 +1,7 @@
 scref_loop: hb_scref loop gain, start-up, current and ripple
 .param vdd=1.8 fclk=20e6
-.param spd={fclk > 10e6 ? vdd : 0}
+.param spd1={fclk > 15e6 ? vdd : 0}
+.param spd0={fclk > 7.5e6 && fclk < 15e6 ? vdd : 0}
 .param tper={1/fclk}
 .param tramp=1u
 .param tstop={32u + tramp}
@@ -14,12 +15,13 @@ Vddt vddt 0 pwl(0 0 {tramp} {vdd})
 Vreft vrefs 0 pwl(0 0 {tramp} 0.5)
 Rreft vrefs vreft 10k
 Creft vreft 0 2p
-Vspdt spdt 0 pwl(0 0 {tramp} {spd})
+Vspd1t spd1t 0 pwl(0 0 {tramp} {spd1})
+Vspd0t spd0t 0 pwl(0 0 {tramp} {spd0})
 Vckt ckt 0 pulse(0 {vdd} 0 0.2n 0.2n {0.5*tper-0.2n} {tper})
 xbuft ckt clkbt vddt 0 bench_clock_buffer
 Cclkbt clkbt 0 20f
 xnovt clkbt p1t p1bt p1et p1ebt p2t p2bt vddt 0 hb_nov
-xtr vreft p1t p1bt p2t p2bt spdt ireft vddt 0 hb_scref
+xtr vreft p1t p1bt p2t p2bt spd1t spd0t ireft vddt 0 hb_scref
 Vlt ireft irefb 0
 xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 
@@ -35,13 +37,14 @@ xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 .param carm={sw_cap_mim_ca*(15.65+sw_cap_mim_dw*1e6)*(15.65+sw_cap_mim_dw*1e6)}
 Vdda vdda 0 dc {vdd}
 Vrefa vrefa 0 dc 0.5 ac 1
-Vspda spda 0 dc {spd}
+Vspd1a spd1a 0 dc {spd1}
+Vspd0a spd0a 0 dc {spd0}
 Vp1a p1a 0 dc {vdd}
 Vp2a p2a 0 dc 0
 Vp1ba p1ba 0 dc 0
 Vp2ba p2ba 0 dc {vdd}
 Vla irefa 0 dc 0.7
-xac vrefa p1a p1ba p2a p2ba spda irefa vdda 0 hb_scref
+xac vrefa p1a p1ba p2a p2ba spd1a spd0a irefa vdda 0 hb_scref
 Rsc xac.x 0 {1/(2*carm*fclk)}
 .nodeset v(xac.vbn)=0.45 v(xac.vbp)={vdd-0.9} v(xac.x)=0.5 v(xac.d)=0
 
@@ -50,7 +53,7 @@ Rsc xac.x 0 {1/(2*carm*fclk)}
 .csparam trampv={tramp}
 .csparam fclkv={fclk}
 .csparam vddv={vdd}
-.save i(vlt) v(xac.x) v(xtr.d)
+.save i(vlt) v(xac.x) v(xac.vg) v(xac.vgf) v(xtr.d)
 
 .control
 * loop gain, copy xac
@@ -83,6 +86,30 @@ if abs(vxop - 0.5) < 0.02
     let ref_fc_khz = exp(lfc)/1000
     print ref_pm_deg
     print ref_fc_khz
+  end
+* the output filter, VG to VGF, as the speed code sets it: its loss at 2 Fclk and its -3 dB corner
+  let filter_db = db(v(xac.vgf)) - db(v(xac.vg))
+  let ftwice = 2*fclkv
+  let kc = -1
+  let k2 = -1
+  let k = 1
+  while k < nf
+    if filter_db[k-1] >= -3 and filter_db[k] < -3 and kc < 0
+      let kc = k
+    end
+    if real(fr[k-1]) <= ftwice and real(fr[k]) > ftwice
+      let k2 = k
+    end
+    let k = k + 1
+  end
+  if kc > 0 and k2 > 0
+    let wa = (filter_db[kc-1] + 3)/(filter_db[kc-1] - filter_db[kc])
+    let fcorner = exp(ln(real(fr[kc-1])) + wa*(ln(real(fr[kc])) - ln(real(fr[kc-1]))))
+    let wb = (ln(ftwice) - ln(real(fr[k2-1])))/(ln(real(fr[k2])) - ln(real(fr[k2-1])))
+    let filter_loss_db = -(filter_db[k2-1] + wb*(filter_db[k2] - filter_db[k2-1]))
+    let filter_tau_us = 1e6/(2*pi*fcorner)
+    print filter_loss_db
+    print filter_tau_us
   end
 else
   echo op not running: X at the operating point is $&vxop V

@@ -17,7 +17,8 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddc vddc 0 pwl(0 0 1u {vdd})
 Vsst vsst 0 0
-Vspd spd 0 pwl(0 0 1u {fclk > 10e6 ? vdd : 0})
+Vspd1 spd1 0 pwl(0 0 1u {fclk > 15e6 ? vdd : 0})
+Vspd0 spd0 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd : 0})
 
 * common mode and reference
 Vvcm vcms 0 pwl(0 0 1u {vdd/2})
@@ -43,7 +44,7 @@ Vin inns vcms sin(0 {-amplitude/2} {cycles*fclk/samples} {tstart} 0 10)
 Rip inps inp 200
 Rin inns inn 200
 
-xdut inp inn outp outn vcm vref clk clkb spd vdda vsst vdd 0 housebias
+xdut inp inn outp outn vcm vref clk clkb spd1 spd0 vdda vsst vdd 0 housebias
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ep2 p2 0 xdut.p2 0 1

@@ -1,6 +1,7 @@
-tail: tail current at 20 MS/s over 5 MS/s
-* One copy of the stage is run at 20 MS/s (SPD high), then after alterparam and reset at 5 MS/s
-* (SPD low); a run keeps its mismatch sample across both, so the ratio is one circuit's. Two copies
+tail: tail current at 20 MS/s over 10 and 5 MS/s
+* One copy of the stage is run at 20 MS/s, then after alterparam and reset at 10 and at 5 MS/s, the
+* speed code following the clock; a run keeps its mismatch sample across all three, so the ratios
+* are one circuit's. Two copies
 * in one transient took over 20 minutes a corner, the 5 MS/s copy being solved at every time point
 * of the 20 MS/s one. The row has no fclk of its own.
 .param vdd=1.8 fclk=20e6
@@ -20,7 +21,8 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddc vddc 0 pwl(0 0 1u {vdd})
 Vsst vsst 0 0
-Vspd spd 0 pwl(0 0 1u {fsel > 10e6 ? vdd : 0})
+Vspd1 spd1 0 pwl(0 0 1u {fsel > 15e6 ? vdd : 0})
+Vspd0 spd0 0 pwl(0 0 1u {fsel > 7.5e6 && fsel < 15e6 ? vdd : 0})
 
 * common mode and reference, as in the settle bench
 Vvcm vcms 0 pwl(0 0 1u {vdd/2})
@@ -40,7 +42,7 @@ Cclkb clkb 0 40f
 Rip vcms inp 200
 Rin vcms inn 200
 
-xdut inp inn outp outn vcm vref clkb clkb spd vdda vsst vdd 0 housebias
+xdut inp inn outp outn vcm vref clkb clkb spd1 spd0 vdda vsst vdd 0 housebias
 
 * next-stage load
 Clp outp 0 0.5p
@@ -59,15 +61,16 @@ Cln outn 0 0.5p
 * Each speed until the reference's start-up has released and the tail current's means over its last
 * three chunks of at least 0.5 us and ten periods lie within 0.1% of each other. The integration is
 * loose until the start-up hold lets go: the ratio is read from the settled tails alone.
-foreach speed 20 5
+foreach speed 20 10 5
+  if $speed eq 10
+    alterparam fsel=10e6
+    reset
+  end
   if $speed eq 5
     alterparam fsel=5e6
     reset
   end
-  let chunk = 0.5e-6
-  if $speed eq 5
-    let chunk = 2e-6
-  end
+  let chunk = 10e-6/$speed
   let tlast = 30e-6 + 21e-6/$speed
   delete all
   option reltol=1e-2 chgtol=$&tolchg
@@ -105,11 +108,7 @@ foreach speed 20 5
     stop when time = $&tcheck
     resume
   end
-  if $speed eq 20
-    write tail20.raw v(clkb) i(vsst)
-  else
-    write tail5.raw v(clkb) i(vsst)
-  end
+  write tail{$speed}.raw v(clkb) i(vsst)
 end
 .endc
 .end

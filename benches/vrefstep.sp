@@ -17,7 +17,8 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddc vddc 0 pwl(0 0 1u {vdd})
 Vsst vsst 0 0
-Vspd spd 0 pwl(0 0 1u {fclk > 10e6 ? vdd : 0})
+Vspd1 spd1 0 pwl(0 0 1u {fclk > 15e6 ? vdd : 0})
+Vspd0 spd0 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd : 0})
 
 * common mode and reference, as in the settle bench; the step is taken at the tap's source
 Vvcm vcms 0 pwl(0 0 1u {vdd/2})
@@ -38,7 +39,7 @@ Cclkb clkb 0 40f
 Rip vcms inp 200
 Rin vcms inn 200
 
-xdut inp inn outp outn vcm vref clkb clkb spd vdda vsst vdd 0 housebias
+xdut inp inn outp outn vcm vref clkb clkb spd1 spd0 vdda vsst vdd 0 housebias
 
 * next-stage load
 Clp outp 0 0.5p

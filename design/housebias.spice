@@ -2,13 +2,13 @@
 
 * The OTA's inputs are crossed: in hb_ota a rise of INN lowers OUTP, so SP drives INN and the
 * loop through Cf is negative.
-.subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB SPD VDDA VSST VDD VSS
+.subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB SPD1 SPD0 VDDA VSST VDD VSS
 * phases
 xnov CLK P1 P1B P1E P1EB P2 P2B VDD VSS hb_nov
 xnovb CLKB PB1 PB1B PB1E PB1EB PB2 PB2B VDD VSS hb_nov
 
 * bias
-xref VREF PB1 PB1B PB2 PB2B SPD IREF VDD VSS hb_scref
+xref VREF PB1 PB1B PB2 PB2B SPD1 SPD0 IREF VDD VSS hb_scref
 xbias IREF VBT VBN VBP VBPL VCMI VDD VSS hb_cbias
 
 * amplifier and common-mode loop

@@ -2,8 +2,8 @@ Design review
 =============
 
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
-review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7) and of the start-up from a
-fast supply ramp (S1), with its failing case, its severity,
+review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7), of the start-up from a
+fast supply ramp (S1) and of the third speed's filter (T1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
 `signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 19:14 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
@@ -59,8 +59,10 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - R6
      - Filter's share of start-up and attenuation move with res, cap and temperature.
      - medium
-     - tau 0.36 us (SPD = 1) and 1.45 us (SPD = 0).
-     - Row startup at ss_cold, 5 MS/s; scref_loop ripple_pct.
+     - tau 0.36, 0.72 and 1.45 us (codes 1 0, 0 1 and 0 0), the filter's resistor shorted while the
+       start-up holds. Its loss at 2 Fclk was first measured with the third speed (T1).
+     - Row startup at ss_cold, 5 MS/s; scref_loop ripple_pct; rows filter_loss and filter_loss_10M
+       at every corner and speed.
    * - R7
      - A held CLKB collapses the bias.
      - medium
@@ -79,10 +81,12 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - READY stayed high across a speed change: samples marked valid while the tail still lags
        (about 1.2% at 5 to 20 MS/s); a 125-cycle count ran out early on 20 MHz edges.
      - high
-     - hb_ctrl drops READY on the first synchronised edge of a changed request, moves SPD one
-       edge later and counts 516 (20 MS/s) or 141 (5 MS/s) cycles from there; the model carries
-       the reference's lag fitted from a transistor speed change (speed_change deck).
-     - Bench ctrl (both directions, clocks handed over at 0 and at 16 cycles); logic fault
+     - hb_ctrl drops READY on the first synchronised edge of a changed request, moves SPD1 and
+       SPD0 one edge later on a code seen on two edges in a row, and counts 516, 266 or 141 cycles
+       (20, 10 or 5 MS/s) from there; the model carries the reference's lag per speed, fitted from
+       a transistor speed change (speed_change deck).
+     - Bench ctrl (all six changes among the three speeds, clocks handed over at 0 and at 16
+       cycles, both bits changed on one edge, the reserved code); logic fault
        hb_ctrl_ready_kept_on_change.
    * - M2
      - A one-pole model met the agreement row by coincidence; ugf read as GBW counted beta twice.
@@ -101,9 +105,9 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
    * - M4
      - A transistor step at every corner would cost 25-50 core-minutes for one gated figure.
      - medium
-     - The transistor step and the speed change run at tt only; elsewhere the model bench runs
-       the loop deck (short reference transient, transfer sweep, AC) and takes the load and the
-       lag from model/params_tt.txt.
+     - The transistor step runs at tt only (at 20 and 10 MS/s) and the speed change at tt and
+       20 MS/s only; elsewhere the model bench runs the loop deck (short reference transient,
+       transfer sweep, AC) and takes the load and the lags from model/params_tt.txt.
      - Bench model at five corners.
    * - M5
      - The incremental gain in place of the secant gain put HD3 9.5 dB too high.
@@ -209,3 +213,14 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        ratio 0.92-1.15, peak ratio at most 1.35, start-up at most 15.2 us (schematic).
      - Rows ramp_startup (at most 16 us), ramp_release (0.75-1.25) and ramp_peak (at most 2) with a
        10 ns ramp, every corner and both speeds; make crossings with 100 ns and 100 us ramps.
+   * - T1
+     - The reference's output filter, measured with the third speed (VG to VGF at 2 Fclk, scref_loop,
+       schematic): 24.3 dB at tt, 5 MS/s against 36, since the PMOS switch of the 5 MS/s capacitor
+       sat 0.8-1 V under its body and barely conducted; and 36.9 dB at tt, 20 MS/s, where the time
+       constant read 0.28 us against 0.36 (35.6 dB at ff_cold).
+     - high
+     - NMOS switches from a decode of SPD1 and SPD0 in hb_scref, and the filter resistor and
+       capacitors sized for 0.36, 0.72 and 1.45 us with the capacitance that VG carries while the
+       start-up holds left as it was (failure notes).
+     - Rows filter_loss (5 and 20 MS/s) and filter_loss_10M, every corner; reported filter_tau;
+       circuit fault hb_scref_cf3_left_out, aimed at filter_loss_10M.

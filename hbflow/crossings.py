@@ -8,6 +8,7 @@ run did not print is entered as missing, never skipped.
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/housebias.toml"
@@ -32,6 +33,7 @@ FIGURES = [
     ("scref_loop", "release_ratio", "max", 1.25, "current at release, budget"),
     ("scref_loop", "peak_ratio", "max", 2, "start-up peak, budget"),
     ("scref_loop", "ref_pm_deg", "min", 60, "reference loop budget"),
+    ("scref_loop", "filter_loss_db", "min", 36, "row filter_loss"),
     ("cbias", "supply_ratio", "max", 4, "row cbias_supply"),
     ("cmfb", "law_error_mv", "max", 10, "row cmfb_law"),
     ("ota", "margin_min_mv", "min", 50, "OTA headroom budget"),
@@ -44,29 +46,35 @@ FIGURES = [
 RAMPS = [("10n", 1e-8), ("100n", 1e-7), ("100u", 1e-4)]
 RUN_RAMPS = [ramp for ramp in RAMPS if ramp[0] != "10n"]
 TRAMP = re.compile(r"_tramp_([-+0-9.e]+)")
+SPEEDS = [("fclk_5000000.0", "5 MS/s"), ("fclk_10000000.0", "10 MS/s"), ("fclk_20000000.0", "20 MS/s")]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run(folder):
+def commands(folder):
+    """The signoff sim commands of every crossing: the blocks' benches, then the start-up ramps."""
     folder = Path(folder)
+    found = []
     for name, corner, settings, _ in CROSSINGS:
         at = [argument for key, value in settings.items() for argument in ("--at", f"{key}={value}")]
         for benches, extra in ((["bsw", "nov", "scref_loop", "cbias", "cmfb", "loop"], []), (["ota"], ["--schematic"])):
-            out = folder / name / benches[0]
-            command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "4",
-                       "--out", str(out), "--at", "fclk=5e6,20e6", *at, *extra]
-            print(" ".join(command), flush=True)
-            subprocess.run(command, check=False)
-    # the reference's start-up from a fast and a slow supply ramp
-    for name, corner, settings, _ in CROSSINGS:
-        at = [argument for key, value in settings.items() for argument in ("--at", f"{key}={value}")]
+            found.append(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "2",
+                          "--out", str(folder / name / benches[0]), "--at", "fclk=5e6,10e6,20e6", *at, *extra])
         for ramp, seconds in RUN_RAMPS:
-            out = folder / name / f"scref_loop_ramp_{ramp}"
-            command = ["signoff", "sim", CONFIG, "scref_loop", "--corner", corner, "--samples", "0", "-j", "4",
-                       "--out", str(out), "--at", "fclk=5e6,20e6", "--at", f"tramp={seconds}", *at]
-            print(" ".join(command), flush=True)
-            subprocess.run(command, check=False)
+            found.append(["signoff", "sim", CONFIG, "scref_loop", "--corner", corner, "--samples", "0", "-j", "2",
+                          "--out", str(folder / name / f"scref_loop_ramp_{ramp}"), "--at", "fclk=5e6,10e6,20e6",
+                          "--at", f"tramp={seconds}", *at])
+    return found
+
+
+def run(folder, lanes=4):
+    """Every command, four at a time with two runs each; a failed run leaves its figures missing in the table."""
+    def one(command):
+        print(" ".join(command), flush=True)
+        subprocess.run(command, check=False)
+
+    with ThreadPoolExecutor(lanes) as pool:
+        list(pool.map(one, commands(folder)))
 
 
 def ramp_of(run):
@@ -83,7 +91,7 @@ def figures(folder, bench, ramp=None):
         tramp = ramp_of(log.parent)
         if (seconds is None) != (tramp is None) or seconds is not None and abs(tramp / seconds - 1) > 1e-6:
             continue
-        speed = "5 MS/s" if "fclk_5000000" in log.parent.name else "20 MS/s"
+        speed = next((label for key, label in SPEEDS if key in log.parent.name), "20 MS/s")
         values = found.setdefault(speed, {})
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
@@ -99,16 +107,16 @@ def table(folder):
              "the others' schematic, and bench ota on the schematic. \"missing\" is a figure the run did",
              "not print. Rows of scref_loop with a ramp start from a supply ramp of 10 ns, 100 ns or 100 us",
              "instead of the bench's 1 us, and count startup_us from 1 us before the ramp's end.", "",
-             "| crossing | corner | bench | figure | bound | 20 MS/s | 5 MS/s | within |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| crossing | corner | bench | figure | bound | 20 MS/s | 10 MS/s | 5 MS/s | within |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, corner, settings, description in CROSSINGS:
         rows = [(bench, None, figure, side, bound, source) for bench, figure, side, bound, source in FIGURES]
         rows += [(bench, ramp, figure, side, bound, source) for ramp, _ in RAMPS
-                 for bench, figure, side, bound, source in FIGURES if bench == "scref_loop" and figure != "ref_pm_deg"]
+                 for bench, figure, side, bound, source in FIGURES if bench == "scref_loop" and figure not in ("ref_pm_deg", "filter_loss_db")]
         for bench, ramp, figure, side, bound, source in rows:
             speeds = figures(Path(folder) / name, bench, ramp)
             cells, inside = [], True
-            for speed in ("20 MS/s", "5 MS/s"):
+            for speed in ("20 MS/s", "10 MS/s", "5 MS/s"):
                 value = speeds.get(speed, {}).get(figure)
                 if value is None:
                     cells.append("missing")
@@ -118,7 +126,7 @@ def table(folder):
                 inside &= value <= bound if side == "max" else value >= bound
             limit = f"{'<=' if side == 'max' else '>='} {bound} ({source})"
             label = f"{bench}, ramp {ramp}" if ramp else bench
-            lines.append(f"| {name} | {description} | {label} | {figure} | {limit} | {cells[0]} | {cells[1]} | "
+            lines.append(f"| {name} | {description} | {label} | {figure} | {limit} | {' | '.join(cells)} | "
                          f"{'yes' if inside else 'no'} |")
     return "\n".join(lines) + "\n"
 

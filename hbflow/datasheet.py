@@ -25,6 +25,8 @@ TAIL_GAIN = 16
 DRAWN = ("hb_ota", "hb_cmfb", "hb_cbias")
 SPECTRUM_CORNER = "tt"
 LOOP_WHERE = "tt fclk=20000000.0"
+SLOW_WHERE = "tt fclk=2500000.0"
+STARTUP_ROWS = ("startup", "startup_10M")
 
 PIN_ROLES = {
     "INP": ("in", "positive input; common mode VCM, +-0.1 V a side at full scale"),
@@ -35,6 +37,9 @@ PIN_ROLES = {
     "VREF": ("in", "0.50 V reference of the current reference; drives a gate only"),
     "CLK": ("in", "sample clock, 50% duty: high is phase 1 (sample and reset), low is phase 2 (amplify); may be gated or held"),
     "CLKB": ("in", "bias clock: the ungated sample clock at the same frequency, never stopped; a held CLKB lets the bias collapse"),
+    "SPD1": ("in", "speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s (1 1 is "
+             "taken as 20 MS/s); retunes the reference's RC filter only"),
+    "SPD0": ("in", "speed code, low bit"),
     "SPD": ("in", "1 at 20 MS/s, 0 at 5 MS/s; retunes the reference's RC filter only"),
     "VDDA": ("supply", "OTA supply only; tie to VDD"),
     "VSST": ("supply", "source of the OTA's tail device only, so I(VSST) is the tail current; tie to VSS"),
@@ -156,6 +161,11 @@ def clock_text(place):
     return f"{float(fclk) / 1e6:g} MS/s" if fclk else ""
 
 
+def listed(words, last="and"):
+    words = list(words)
+    return ", ".join(words[:-1]) + f" {last} " + words[-1] if len(words) > 1 else "".join(words)
+
+
 def corner_text(place):
     if place["corner"] is None:
         return place["where"]
@@ -195,6 +205,11 @@ def cells_source(folder):
     return ("extracted layout" if drawn else "schematic"), drawn
 
 
+def netlists(folders):
+    """What a figure's run folders simulated, for its caption."""
+    return " and ".join(sorted({cells_source(Path(folder))[0] for folder in folders}))
+
+
 def source(run, entry, record):
     """What a figure was simulated or measured on, and the blocks extracted for it: from the bench's
     kind, the record's netlist column and its run folders' cells (a statistic's: its samples')."""
@@ -231,6 +246,8 @@ class SignoffRun:
         self.report = read_report(self.folder / "report.json")
         self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
         self.date = results.stamp(self.folder / "report.json")
+        self.clocks = sorted({float(clock) for entry in self.entries.values()
+                              for clock in np.atleast_1d(entry.get("at", {}).get("fclk", []))}, reverse=True)
 
         # the run against the configuration
         for name in list(self.values) + list(self.items):
@@ -285,7 +302,7 @@ class SignoffRun:
 # curves
 
 def finish(figure, figures, name, what):
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.03 * (1 + what.count("\n")), 1, 1))
     figure.text(0.995, 0.005, what, ha="right", va="bottom", fontsize=7, color="0.4")
     figures.append((figure, name, what))
 
@@ -356,6 +373,28 @@ def read_loop(extra, run):
                 phase=phase, ugf=ugf, margin_deg=margin_deg)
 
 
+def read_slow(extra):
+    """IREF of the datasheet run of the reference at tt and 2.5 MS/s from a 1 us supply ramp, or None
+    where the datasheet run has none."""
+    base = parse_where(SLOW_WHERE)["folder"]
+    found = [path.parent for path in sorted(Path(extra).glob(f"**/spec/scref_loop/{base}*/run.log"))
+             if path.parent.name in (base, base + "_tramp_1e-06")]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise DatasheetError(f"{extra}: {len(found)} reference runs at {SLOW_WHERE}, not one")
+
+    # IREF counts only once the reference has started up, which signoff records as a value of ref_startup
+    folder = found[0]
+    judged = [record for record in read_values(folder.parents[1] / "values.csv").get("ref_startup", [])
+              if parse_where(record["where"])["folder"] == folder.name]
+    if len(judged) != 1:
+        raise DatasheetError(f"{folder}: the run has no ref_startup value of its own in values.csv, so its IREF "
+                             "is not a settled one (see its run.log)")
+    return {"folder": folder, "date": results.stamp(folder / "run.log"), "iref_ua": logged(folder, "iref_ua"),
+            "ripple_pct": logged(folder, "ripple_pct")}
+
+
 def spectrum(values, step):
     """One-sided spectrum of a record (4-term Blackman-Harris window) in dB against its largest
     tone, and the spurious-free range: the tone's power over the largest other tone's, each summed
@@ -388,35 +427,45 @@ def spectrum(values, step):
 
 # sections
 
-def function_section():
-    fast, slow = 20e6, 5e6
+def function_section(run, ports):
+    tails = [f"{formula_ua(clock):g} uA at {clock / 1e6:g} MS/s" for clock in run.clocks]
+    if "SPD" in ports:
+        code = "SPD selects its RC filter for 20 MS/s (1) or 5 MS/s (0)"
+    else:
+        code = ("the speed code SPD1 SPD0 selects its RC filter: 1 0 for 20 MS/s, 0 1 for 10 MS/s and 0 0 for "
+                "5 MS/s, with 1 1 taken as 20 MS/s (time constants of 0.36, 0.72 and 1.45 us, each with at least "
+                "36 dB of loss at twice its clock)")
     return ["## Function", "",
             "Housebias is a fully differential switched-capacitor stage of gain 2 on SKY130, for the power and "
             "thermal telemetry ADC of a processor die. In phase 1 (CLK high) it samples INP - INN on Cs and Cf "
             "(0.5 pF each a side) and resets its telescopic OTA; in phase 2 (CLK low) Cf flips around the OTA, "
             "so that OUTP - OUTN = 2 (INP - INN) at the end of the phase. The OTA takes its tail current from a "
             f"switched-capacitor current reference, Iref = C1 Fclk Vref with C1 = {C1 * 1e12:g} pF and Vref = "
-            f"{VREF:g} V, mirrored {TAIL_GAIN} times into the tail: by this formula "
-            f"{1e6 * TAIL_GAIN * C1 * VREF * fast:g} uA at {fast / 1e6:g} MS/s and {1e6 * TAIL_GAIN * C1 * VREF * slow:g} uA "
-            f"at {slow / 1e6:g} MS/s. With the input pair at a fixed gm/ID, slew rate and GBW follow the sample "
-            "clock, and the amplify phase holds about the same number of time constants at both speeds. The "
-            "reference runs from the free-running bias clock CLKB; SPD selects its RC filter for 20 MS/s (1) "
-            "or 5 MS/s (0). The OTA, its common-mode feedback and the cascode bias generator are drawn; the "
-            "switches, the phase generators and the reference are schematics.", ""]
+            f"{VREF:g} V, mirrored {TAIL_GAIN} times into the tail: by this formula {listed(tails)}. With the input "
+            "pair at a fixed gm/ID, slew rate and GBW follow the sample clock, and the amplify phase holds about "
+            "the same number of time constants at every speed. The reference runs from the free-running bias "
+            f"clock CLKB; {code}. The OTA, its common-mode feedback and the cascode bias generator are drawn; "
+            "the switches, the phase generators and the reference are schematics.", ""]
 
 
-def pins_section():
+def top_ports():
     spice = ROOT / "design" / "housebias.spice"
     if not spice.is_file():
         raise DatasheetError(f"{spice}: the top cell's netlist is missing")
     lines = [line.split() for line in spice.read_text().splitlines() if line.lower().startswith(".subckt housebias ")]
     if len(lines) != 1:
         raise DatasheetError(f"{spice}: expected one .subckt housebias line, found {len(lines)}")
+
+    # the design of two speeds has the single speed pin SPD in place of the code
     ports = lines[0][2:]
-    if sorted(ports) != sorted(PIN_ROLES):
+    if sorted(ports) not in (sorted(set(PIN_ROLES) - {"SPD"}), sorted(set(PIN_ROLES) - {"SPD1", "SPD0"})):
         raise DatasheetError(f"{spice}: the ports {' '.join(ports)} differ from the pins this datasheet describes "
                              f"({' '.join(PIN_ROLES)})")
-    return (["## Pins", "", f"In the order of the top cell's ports: `{' '.join(lines[0][1:])}`.", "",
+    return ports
+
+
+def pins_section(ports):
+    return (["## Pins", "", f"In the order of the top cell's ports: `housebias {' '.join(ports)}`.", "",
              "| pin | kind | role |", "|---|---|---|"]
             + [f"| {port} | {PIN_ROLES[port][0]} | {PIN_ROLES[port][1]} |" for port in ports] + [""])
 
@@ -428,20 +477,20 @@ def conditions_section(run):
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
     processes = sorted({corner["process"] for corner in corners}, key=["tt", "ss", "ff", "sf", "fs"].index)
-    clocks = sorted({clock for entry in run.entries.values() for clock in np.atleast_1d(entry.get("at", {}).get("fclk", []))})
     samples = sorted({entry["samples"] for entry in run.entries.values() if "samples" in entry})
     return (["## Operating conditions", "",
              f"The stage is specified from {min(supplies):g} to {max(supplies):g} V and from {min(temperatures):g} to "
              f"{max(temperatures):g} C, at the processes {', '.join(processes)}, with the sample clock at "
-             f"{' or '.join(f'{clock / 1e6:g}' for clock in clocks)} MS/s, VREF at {VREF:g} V, VCM at VDD/2 and "
-             "0.5 pF of next-stage load a side. Each row holds at the corners below, at both speeds where it names "
-             f"two, and the mismatch rows in {', '.join(map(str, samples))} fixed-seed samples at the typical corner.", "",
+             f"{listed((f'{clock / 1e6:g}' for clock in sorted(run.clocks)), 'or')} MS/s, VREF at {VREF:g} V, VCM at "
+             "VDD/2 and 0.5 pF of next-stage load a side. Each row holds at the corners below, at each speed it "
+             f"names, and the mismatch rows in {', '.join(map(str, samples))} fixed-seed samples at the typical corner.", "",
              "| corner | process | VDD (V) | temperature (C) | resistors | capacitors |", "|---|---|---|---|---|---|"]
             + [f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
                f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |" for corner in corners] + [""])
 
 
-def runs_section(run, loop):
+def runs_section(run, loop, slow):
+    reference = (f"| datasheet | {shown(slow['folder'])} | {slow['date']} |" if slow else "| datasheet | not run | |")
     return ["## Runs", "",
             "Every figure below names its run: the sign-off run, which judged every row, or the datasheet run, "
             "which simulated the curves that the sign-off run keeps no record of.", "",
@@ -449,7 +498,9 @@ def runs_section(run, loop):
             f"| sign-off | {shown(run.folder)} | {run.date} | `signoff run {CONFIG}`: every row at every corner "
             f"and in mismatch; verdict {run.report['verdict']} |",
             f"| datasheet | {shown(loop['path'].parent)} | {loop['date']} | `signoff sim {CONFIG} loop` at tt and "
-            "20 MS/s, for the loop's curve |", ""]
+            "20 MS/s, for the loop's curve |",
+            f"{reference} `signoff sim {CONFIG} scref_loop` at tt and 2.5 MS/s, for the tail's lowest clock"
+            + ("" if slow else ": not in this datasheet run") + " |", ""]
 
 
 def specification_section(run):
@@ -554,122 +605,189 @@ def corners_section(run):
 
 
 def settling_section(run, plt, figures):
-    entry = run.entries["settle_20M"]
-    worst = worst_record(run.values.get("settle_20M", []), entry)
-    place = parse_where(worst["where"])
-    folder = run.bench_folder("settle", worst["where"])
+    # the worst corner of each every-corner row, fastest clock first
+    steps = []
+    for entry in run.rows_of("settle.error_pct"):
+        if "corners" in entry or "samples" in entry or not run.values.get(entry["name"]):
+            continue
+        worst = worst_record(run.values[entry["name"]], entry)
+        folder = run.bench_folder("settle", worst["where"])
+        plot = measure._plot(folder, "settle")
+        step = worst_step(plot)
+        if not math.isclose(step["error"], worst["value"], rel_tol=2e-3):
+            raise DatasheetError(f"{folder}: the step read from settle.raw has an error of {step['error']:.6g}%, "
+                                 f"values.csv {worst['value']:.6g}%: the raw file is not the one judged")
+        steps.append((entry, parse_where(worst["where"]), folder, plot, step))
+    if not steps:
+        raise DatasheetError("no every-corner row of settle.error_pct has values: the settling curve needs them")
+    steps.sort(key=lambda found: -float(found[1]["settings"]["fclk"]))
 
-    plot = measure._plot(folder, "settle")
-    t, vod = plot.scale, plot["v(outp)"] - plot["v(outn)"]
-    step = worst_step(plot)
-    error, up, end, final, period = step["error"], step["up"], step["end"], step["final"], step["period"]
-    if not math.isclose(error, worst["value"], rel_tol=2e-3):
-        raise DatasheetError(f"{folder}: the step read from settle.raw has an error of {error:.6g}%, "
-                             f"values.csv {worst['value']:.6g}%: the raw file is not the one judged")
-
-    # the step, and its error on a log scale
+    # each step and its error against time in normal amplify phases, so that the speeds line up
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
-    start, stop = step["fall"] - period / 2 - 0.25 * period, up + 3 * (end - up)
-    inside = (t >= start) & (t <= stop)
-    top.plot(1e9 * (t[inside] - up), vod[inside], color="C0", lw=1.2)
-    top.axvline(1e9 * (end - up), color="C3", ls="--", lw=0.8)
-    top.text(1e9 * (end - up), 0.5, " end of a normal phase 2", transform=top.get_xaxis_transform(), fontsize=8, color="C3")
-    top.set(xlim=(1e9 * (start - up), 1e9 * (stop - up)), ylabel="Vod (V)")
-    top.set_title(f"Step at the worst corner: {corner_text(place)}, {clock_text(place)}", fontsize=10)
-    top.grid(alpha=0.3)
-    after = (t >= up + 0.5e-9) & (t <= stop)
-    bottom.semilogy(1e9 * (t[after] - up), np.maximum(100 * np.abs(vod[after] - final) / abs(final), 1e-6), color="C0", lw=1.2)
-    bottom.axhline(entry["max"], color="C3", lw=0.8)
-    bottom.axvline(1e9 * (end - up), color="C3", ls="--", lw=0.8)
-    bottom.plot([1e9 * (end - up)], [error], "o", color="C3", ms=4)
-    bottom.annotate(f"{error:.3g}% at the end of phase 2", (1e9 * (end - up), error),
-                    xytext=(8, 8), textcoords="offset points", fontsize=8)
-    bottom.text(1e9 * (t[after][0] - up), entry["max"] * 1.3, f"limit {entry['max']:g}%", fontsize=8, color="C3")
-    bottom.set(ylabel="|Vod - Vod(hold)| (%)", xlabel="time from the rise of P2 (ns)", ylim=(1e-4, 200))
-    bottom.grid(alpha=0.3, which="both")
-    finish(figure, figures, "datasheet_settle.png", f"sign-off run {shown(folder)}, {run.date}")
+    for index, (entry, place, _, plot, step) in enumerate(steps):
+        t, vod = plot.scale, plot["v(outp)"] - plot["v(outn)"]
+        up, phase, final = step["up"], step["end"] - step["up"], step["final"]
+        start, stop = step["fall"] - 0.75 * step["period"], up + 3 * phase
+        inside, after = (t >= start) & (t <= stop), (t >= up + 0.5e-9) & (t <= stop)
+        label = f"{entry['name']}: {corner_text(place)}, {clock_text(place)}"
+        top.plot((t[inside] - up) / phase, vod[inside], color=f"C{index}", lw=1.2, label=label)
+        bottom.semilogy((t[after] - up) / phase, np.maximum(100 * np.abs(vod[after] - final) / abs(final), 1e-6),
+                        color=f"C{index}", lw=1.2)
+        bottom.plot([1], [step["error"]], "o", color=f"C{index}", ms=4)
+    for axis in (top, bottom):
+        axis.axvline(1, color="C3", ls="--", lw=0.8)
+        axis.grid(alpha=0.3, which="both")
+    limits = sorted({entry["max"] for entry, *_ in steps})
+    for limit in limits:
+        bottom.axhline(limit, color="C3", lw=0.8)
+        bottom.text(0.02, limit * 1.3, f"limit {limit:g}%", transform=bottom.get_yaxis_transform(), fontsize=8, color="C3")
+    top.text(1, 0.5, " end of a normal phase 2", transform=top.get_xaxis_transform(), fontsize=8, color="C3")
+    top.set(xlim=(-1.5, 3), ylabel="Vod (V)")
+    top.set_title("Step at the worst corner of each speed", fontsize=10)
+    top.legend(fontsize=8, loc="lower right")
+    bottom.set(ylabel="|Vod - Vod(hold)| (%)", xlabel="time from the rise of P2 (normal amplify phases)", ylim=(1e-4, 200))
+    places = ", ".join(f"{place['corner']} {clock_text(place)}" for _, place, *_ in steps)
+    finish(figure, figures, "datasheet_settle.png", f"sign-off run {shown(run.folder)}, {run.date}: settle at {places}; "
+           + netlists(folder for *_, folder, _, _ in steps))
 
     return ["## Curves", "", "### Settling", "",
-            f"The step of the worst corner of row settle_20M, {corner_text(place)} at "
-            f"{clock_text(place)}: from reset to {final:+.3g} V of Vod, with the amplify phase held for ten periods "
-            f"so that the end of a normal phase can be read against the held value. The error at the end of the "
-            f"normal phase is {error:.3g}% against a limit of {entry['max']:g}%.", "",
-            "![settling at the worst corner](datasheet_settle.png)", ""]
+            "The step of the worst corner of each speed's every-corner row, from reset to the held value, with the "
+            "amplify phase held for ten periods so that the end of a normal phase can be read against the held "
+            "value. Time runs in normal amplify phases from the rise of P2, so the speeds line up. The error at "
+            "the end of the normal phase is "
+            + listed(f"{step['error']:.3g}% at {corner_text(place)}, {clock_text(place)} (row {entry['name']}, "
+                     f"{step['final']:+.3g} V of Vod)" for entry, place, _, _, step in steps)
+            + f", against a limit of {listed(f'{limit:g}%' for limit in limits)}.", "",
+            "![settling at the worst corner of each speed](datasheet_settle.png)", ""]
 
 
 def amplitude_section(run, plt, figures):
-    entry = run.entries["settle_amplitude"]
-    points = {}
-    for record in run.values.get("settle_amplitude", []):
-        errors = amplitude.amplitude(run.bench_folder("settle_amp", record["where"]))
-        if not math.isclose(errors["error_max_pct"], record["value"], rel_tol=1e-5):
-            raise DatasheetError(f"settle_amp at {record['where']}: its raw file and values.csv differ on error_max_pct")
-        points[parse_where(record["where"])["corner"]] = sorted(
-            (int(name[7:10]), value) for name, value in errors.items() if re.fullmatch(r"error_a\d{3}_pct", name))
+    points, folders, rows = {}, [], {}
+    for entry in run.rows_of("settle_amp.error_max_pct"):
+        for record in run.values.get(entry["name"], []):
+            folders.append(run.bench_folder("settle_amp", record["where"]))
+            errors = amplitude.amplitude(folders[-1])
+            if not math.isclose(errors["error_max_pct"], record["value"], rel_tol=1e-5):
+                raise DatasheetError(f"settle_amp at {record['where']}: its raw file and values.csv differ on error_max_pct")
+            place = parse_where(record["where"])
+            rows[clock_text(place)] = entry
+            points[(place["corner"], clock_text(place))] = sorted(
+                (int(name[7:10]), value) for name, value in errors.items() if re.fullmatch(r"error_a\d{3}_pct", name))
     if not points:
-        raise DatasheetError("row settle_amplitude has no values: the amplitude curve needs them")
+        raise DatasheetError("no row of settle_amp.error_max_pct has values: the amplitude curve needs them")
 
+    # a colour a corner and a line style a clock
+    corners = list(dict.fromkeys(corner for corner, _ in points))
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
-    for index, (corner, found) in enumerate(points.items()):
-        axis.semilogy([millivolts for millivolts, _ in found], [max(value, 1e-6) for _, value in found], "o-",
-                      color=f"C{index}", lw=1, ms=4, label=corner)
-    axis.axhline(entry["max"], color="C3", lw=0.8)
-    axis.text(60, entry["max"] * 1.15, f"limit {entry['max']:g}% (row settle_amplitude)", fontsize=8, color="C3")
+    for (corner, clock), found in points.items():
+        axis.semilogy([millivolts for millivolts, _ in found], [max(value, 1e-6) for _, value in found], "o",
+                      ls=("-", "--", ":")[list(rows).index(clock)], color=f"C{corners.index(corner)}", lw=1, ms=4,
+                      label=f"{corner}, {clock}")
+    for clock, entry in rows.items():
+        if "max" in entry:
+            axis.axhline(entry["max"], color="C3", lw=0.8)
+            axis.text(60, entry["max"] * 1.15, f"limit {entry['max']:g}% at {clock} (row {entry['name']})", fontsize=8, color="C3")
     axis.set(xlabel="differential output amplitude of the step (mV)", ylabel="settling error (% of the 0.4 V step)")
-    axis.set_title("Settling error against the step's amplitude at 20 MS/s, at each corner", fontsize=10)
+    axis.set_title(f"Settling error against the step's amplitude at {listed(rows)}, at each corner", fontsize=10)
     axis.set_ylim(1e-5, 0.1)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    finish(figure, figures, "datasheet_amplitude.png", f"sign-off run {shown(run.folder)}, {run.date}: settle_amp")
+    axis.legend(fontsize=8, ncol=len(rows))
+    finish(figure, figures, "datasheet_amplitude.png",
+           f"sign-off run {shown(run.folder)}, {run.date}: settle_amp; {netlists(folders)}")
 
     heads = next(iter(points.values()))
     return (["### Settling against amplitude", "",
              "Seven steps from reset to output amplitudes of 0.05 to 0.4 V, alternately positive and negative, "
-             "each with its amplify phase held as above (bench settle_amp at 20 MS/s), and the error at the end of "
-             "the normal phase in % of the full-scale step. The largest at each corner is row settle_amplitude.", "",
+             f"each with its amplify phase held as above (bench settle_amp at {listed(rows)}), and the error at "
+             "the end of the normal phase in % of the full-scale step. The largest at each corner is row "
+             + listed(f"{entry['name']} at {clock}" for clock, entry in rows.items()) + ".", "",
              "![settling error against amplitude](datasheet_amplitude.png)", "",
-             "| corner | " + " | ".join(f"{millivolts} mV" for millivolts, _ in heads) + " |", "|---|" + "---|" * len(heads)]
-            + [f"| {corner} | " + " | ".join(f"{value:.2g}" for _, value in found) + " |" for corner, found in points.items()]
+             "| corner | clock | " + " | ".join(f"{millivolts} mV" for millivolts, _ in heads) + " |",
+             "|---|---|" + "---|" * len(heads)]
+            + [f"| {corner} | {clock} | " + " | ".join(f"{value:.2g}" for _, value in found) + " |"
+               for (corner, clock), found in points.items()]
             + ["", f"Sign-off run, {run.date}.", ""])
 
 
-def tail_section(run, plt, figures):
+def formula_ua(clock):
+    return 1e6 * TAIL_GAIN * C1 * VREF * clock
+
+
+def tail_section(run, slow, plt, figures):
     corners = [corner["name"] for corner in run.corners]
+    clocks = sorted({float(parse_where(record["where"])["settings"]["fclk"]) for entry in run.rows_of("settle.error_pct")
+                     for record in run.values.get(entry["name"], [])})
     rows = {parse_where(record["where"])["corner"]: record for entry in run.rows_of("settle.itail_ua")
             for record in run.values.get(entry["name"], []) if float(parse_where(record["where"])["settings"].get("fclk", 0)) == 20e6}
-    points = {}
+    points, folders = {}, []
     for corner in corners:
         if corner not in rows:
             raise DatasheetError(f"values.csv has no settle.itail_ua at 20 MS/s at corner {corner}")
-        fast_folder = run.bench_folder("settle", f"{corner} fclk=20000000.0")
-        fast = logged(fast_folder, "itail_ua")
-        if not math.isclose(fast, rows[corner]["value"], rel_tol=1e-5):
-            raise DatasheetError(f"{fast_folder}: itail_ua {fast:g} differs from values.csv's {rows[corner]['value']:g}")
-        points[corner] = (logged(run.bench_folder("settle", f"{corner} fclk=5000000.0"), "itail_ua"), rows[corner]["value"])
+        found = {clock: run.bench_folder("settle", f"{corner} fclk={clock}") for clock in clocks}
+        folders += found.values()
+        points[corner] = {clock: logged(folder, "itail_ua") for clock, folder in found.items()}
+        if not math.isclose(points[corner][20e6], rows[corner]["value"], rel_tol=1e-5):
+            raise DatasheetError(f"settle at {corner}, 20 MS/s: itail_ua {points[corner][20e6]:g} differs from "
+                                 f"values.csv's {rows[corner]['value']:g}")
+
+    # the bias mirror's gain at tt and the run's slowest clock carries IREF at 2.5 MS/s into the tail
+    lowest = clocks[0]
+    if slow:
+        gain = points["tt"][lowest] / logged(run.bench_folder("scref_loop", f"tt fclk={lowest}"), "iref_ua")
+        slow_tail = slow["iref_ua"] * gain
 
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
-    span = np.array([0, 22e6])
-    axis.plot(span / 1e6, 1e6 * TAIL_GAIN * C1 * VREF * span, color="k", lw=1, ls="--", label="16 C1 Fclk Vref")
-    for index, (corner, (slow, fast)) in enumerate(points.items()):
-        axis.plot(span / 1e6, slow + (fast - slow) / 15e6 * (span - 5e6), color=f"C{index}", lw=0.8, alpha=0.7)
-        axis.plot([5, 20], [slow, fast], "o", color=f"C{index}", ms=5, label=corner)
+    span = np.array([2.5e6, 20e6])
+    axis.plot(span / 1e6, formula_ua(span), color="k", lw=1, ls="--", label=f"{TAIL_GAIN} C1 Fclk Vref")
+    for index, (corner, found) in enumerate(points.items()):
+        axis.plot([clock / 1e6 for clock in found], list(found.values()), "o-", color=f"C{index}", lw=0.8, ms=5, label=corner)
+    caption = (f"sign-off run {shown(run.folder)}, {run.date}: settle at {listed(f'{clock / 1e6:g}' for clock in clocks)} "
+               f"MS/s; {netlists(folders)}")
+    if slow:
+        axis.plot([lowest / 1e6, 2.5], [points["tt"][lowest], slow_tail], "-", color="C0", lw=0.8)
+        axis.plot([2.5], [slow_tail], "s", color="C0", mfc="none", ms=7, label=f"tt, IREF at 2.5 MS/s x {gain:.4g}")
+        caption += (f"\ndatasheet run {shown(slow['folder'].parents[2])}, {slow['date']}: scref_loop at tt, 2.5 MS/s; "
+                    + netlists([slow["folder"]]))
+    else:
+        axis.text(2.5, 4, "2.5 MS/s: not run", fontsize=8, color="0.3")
     axis.set(xlim=(0, 22), ylim=(0, None), xlabel="sample clock (MS/s)", ylabel="tail current (uA)")
     axis.set_title("Tail current against the sample clock, at each corner", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    finish(figure, figures, "datasheet_tail.png", f"sign-off run {shown(run.folder)}, {run.date}: settle at 5 and 20 MS/s")
+    finish(figure, figures, "datasheet_tail.png", caption)
 
-    ideal = 1e6 * TAIL_GAIN * C1 * VREF * 20e6
-    return (["### Tail current against the sample clock", "",
-             "The tail current (I(VSST), the mean over whole CLKB periods) of the settle bench at 5 and 20 MS/s at "
-             "each corner, a line through each corner's two points, and the current that the formula "
-             "16 C1 Fclk Vref gives.", "",
-             "![tail current against the sample clock](datasheet_tail.png)", "",
-             "| corner | 5 MS/s (uA) | 20 MS/s (uA) | ratio | 20 MS/s against the formula |", "|---|---|---|---|---|"]
-            + [f"| {corner} | {slow:.4g} | {fast:.4g} | {fast / slow:.3f} | {100 * (fast / ideal - 1):+.1f}% |"
-               for corner, (slow, fast) in points.items()]
-            + ["", f"Sign-off run, {run.date}: the 20 MS/s values are rows tail_20M_*; the 5 MS/s values are "
-               "the settle runs' printed itail_ua. The row tail_ratio is judged on the tail bench.", ""])
+    # each corner's departure from a line through the origin and its 20 MS/s point
+    slower = [clock for clock in clocks if clock != 20e6]
+    judged = [entry["name"] for entry in run.entries.values() if entry["figure"].startswith("tail.")]
+    text = ["### Tail current against the sample clock", "",
+            f"The tail current (I(VSST), the mean over whole CLKB periods) of the settle bench at "
+            f"{listed(f'{clock / 1e6:g}' for clock in clocks)} MS/s at each corner, against the line "
+            f"{TAIL_GAIN} C1 Fclk Vref from 2.5 to 20 MS/s. A reference that tracks its clock puts each corner's "
+            "points on one line through the origin; the column off the line gives the largest departure from "
+            "the line through the origin and the corner's 20 MS/s point.", "",
+            "![tail current against the sample clock](datasheet_tail.png)", "",
+            "| corner | " + " | ".join(f"{clock / 1e6:g} MS/s (uA)" for clock in clocks) + " | "
+            + " | ".join(f"20 over {clock / 1e6:g} MS/s" for clock in slower) + " | off the line | 20 MS/s against the formula |",
+            "|---|" + "---|" * (2 * len(clocks) + 1)]
+    for corner, found in points.items():
+        off = max(abs(value * 20e6 / (clock * found[20e6]) - 1) for clock, value in found.items())
+        text.append(f"| {corner} | " + " | ".join(f"{found[clock]:.4g}" for clock in clocks) + " | "
+                    + " | ".join(f"{found[20e6] / found[clock]:.3f}" for clock in slower)
+                    + f" | {100 * off:.2f}% | {100 * (found[20e6] / formula_ua(20e6) - 1):+.1f}% |")
+    text += ["", f"Sign-off run, {run.date}: the 20 MS/s values are rows tail_20M_*, the others the settle runs' "
+             f"printed itail_ua. The tail bench judges {listed(judged)}."]
+    if slow:
+        text += ["", f"At tt and 2.5 MS/s, below the specified clocks, the datasheet run of the reference alone "
+                 f"({slow['date']}) gives an IREF of {slow['iref_ua']:.4g} uA. Times the bias mirror's gain at tt and "
+                 f"{lowest / 1e6:g} MS/s in the sign-off run, {gain:.4g} (the settle run's tail over the scref_loop run's "
+                 f"IREF), that is a tail of {slow_tail:.4g} uA: {100 * (slow_tail / formula_ua(2.5e6) - 1):+.1f}% from "
+                 f"the formula and {100 * (slow_tail * 20e6 / 2.5e6 / points['tt'][20e6] - 1):+.2f}% off tt's line, on "
+                 f"which the plot joins it. The reference keeps its 5 MS/s filter there, and IREF's ripple is "
+                 f"{slow['ripple_pct']:.2g}% peak-to-peak."]
+    else:
+        text += ["", "The point at 2.5 MS/s was not run: the datasheet run holds no reference run at tt and 2.5 MS/s "
+                 "(`make datasheet` makes it), so the tt line starts at the run's slowest clock."]
+    return text + [""]
 
 
 def loop_section(loop, plt, figures):
@@ -687,7 +805,8 @@ def loop_section(loop, plt, figures):
     bottom.set(yticks=np.arange(-360, 1, 90), ylim=(min(-200, float(np.min(phase)) - 10), 20), ylabel="phase of T (deg)",
                xlabel="frequency (Hz)")
     bottom.grid(alpha=0.3, which="both")
-    finish(figure, figures, "datasheet_loop.png", f"datasheet run {shown(loop['path'].parent)}, {loop['date']}")
+    finish(figure, figures, "datasheet_loop.png",
+           f"datasheet run {shown(loop['path'].parent)}, {loop['date']}; {netlists([loop['path'].parent])}")
 
     return ["### Loop gain", "",
             f"The differential loop gain of the loaded OTA in the amplify phase at tt and 20 MS/s, switches held: "
@@ -698,47 +817,49 @@ def loop_section(loop, plt, figures):
 
 
 def startup_section(run, plt, figures):
-    records = run.values.get("startup", [])
-    if not records:
-        raise DatasheetError("row startup has no values: the start-up curve needs its slowest corner")
-    slowest = max(records, key=lambda record: record["value"])
-    place = parse_where(slowest["where"])
-    typical = " ".join(["tt"] + [f"{key}={value}" for key, value in place["settings"].items()])
+    judged = {record["where"]: (name, record["value"]) for name in STARTUP_ROWS for record in run.values.get(name, [])}
+    if not judged:
+        raise DatasheetError(f"rows {listed(STARTUP_ROWS)} have no values: the start-up curve needs them")
+    slowest = max(judged, key=lambda where: judged[where][1])
+    typical = sorted((where for where in judged if parse_where(where)["corner"] == "tt"),
+                     key=lambda where: float(parse_where(where)["settings"]["fclk"]))
 
-    # the typical and the slowest corner, each checked against its row
-    curves = []
-    for where in dict.fromkeys([typical, slowest["where"]]):
-        folder = run.bench_folder("settle", where)
-        ends, means, final, start_up = tail_means(measure._plot(folder, "settle"))
-        judged = run.record("startup", where)
-        if abs(1e6 * start_up - judged) > 1e6 * float(np.median(np.diff(ends))) + 1e-3:
-            raise DatasheetError(f"{folder}: the start-up read from settle.raw, {1e6 * start_up:.4g} us, "
-                                 f"differs from values.csv's {judged:.4g} us")
-        curves.append((parse_where(where), ends, means, final, judged))
+    # the typical corner at each clock and the slowest start-up, each checked against its row
+    rows = sorted({name for name, _ in judged.values()})
+    curves, folders = [], []
+    for where in dict.fromkeys(typical + [slowest]):
+        folders.append(run.bench_folder("settle", where))
+        ends, means, final, start_up = tail_means(measure._plot(folders[-1], "settle"))
+        if abs(1e6 * start_up - judged[where][1]) > 1e6 * float(np.median(np.diff(ends))) + 1e-3:
+            raise DatasheetError(f"{folders[-1]}: the start-up read from settle.raw, {1e6 * start_up:.4g} us, "
+                                 f"differs from values.csv's {judged[where][1]:.4g} us")
+        curves.append((parse_where(where), ends, means, final, judged[where][1]))
 
+    # the limit takes C3, so the curves skip it
     limit = run.entries["startup"]["max"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
-    for index, (corner, ends, means, final, judged) in enumerate(curves):
-        top.plot(1e6 * ends, 1e6 * means, color=f"C{index}", lw=1.2, label=f"{corner_text(corner)}: {judged:.6g} us")
-        bottom.plot(1e6 * ends, 100 * (means / final - 1), color=f"C{index}", lw=1.2)
+    for index, (place, ends, means, final, value) in enumerate(curves):
+        color = f"C{index + (index >= 3)}"
+        top.plot(1e6 * ends, 1e6 * means, color=color, lw=1.2, label=f"{corner_text(place)}, {clock_text(place)}: {value:.6g} us")
+        bottom.plot(1e6 * ends, 100 * (means / final - 1), color=color, lw=1.2)
         for axis in (top, bottom):
-            axis.axvline(judged, color=f"C{index}", ls="--", lw=0.8)
+            axis.axvline(value, color=color, ls="--", lw=0.8)
     bottom.axhspan(-1, 1, color="0.5", alpha=0.2)
     for axis in (top, bottom):
         axis.axvline(limit, color="C3", lw=0.8)
         axis.grid(alpha=0.3)
     top.text(limit, 0.9, f" limit {limit:g} us", transform=top.get_xaxis_transform(), fontsize=8, color="C3")
     top.set(ylabel="tail current (uA)", ylim=(0, None))
-    top.set_title(f"Start-up of the tail current at {clock_text(place)}: mean over each CLKB period", fontsize=10)
+    top.set_title("Start-up of the tail current: mean over each CLKB period", fontsize=10)
     top.legend(fontsize=8, loc="center right")
     bottom.set(ylim=(-10, 10), ylabel="from settled (%)", xlabel="time from the start of the supply ramp (us)")
-    finish(figure, figures, "datasheet_startup.png", f"sign-off run {shown(run.folder)}, {run.date}: settle")
+    finish(figure, figures, "datasheet_startup.png", f"sign-off run {shown(run.folder)}, {run.date}: settle; {netlists(folders)}")
 
     return ["### Start-up", "",
             "The tail current from the start of the 1 us supply ramp, as the mean over each CLKB period, at "
-            "the typical corner and at the corner of the slowest start-up in row startup, at the same clock. "
+            f"the typical corner at each clock and at the slowest start-up of {'rows' if len(rows) > 1 else 'row'} {listed(rows)}. "
             "The start-up time ends when the mean stays within 1% of its settled value: "
-            + "; ".join(f"{judged:.6g} us at {corner_text(corner)}" for corner, _, _, _, judged in curves)
+            + "; ".join(f"{value:.6g} us at {corner_text(place)}, {clock_text(place)}" for place, _, _, _, value in curves)
             + f" (limit {limit:g} us; the start-up budget, row startup_budget, is "
             f"{run.entries['startup_budget']['max']:g} us). Sign-off run, {run.date}.", "",
             "![start-up of the tail current](datasheet_startup.png)", ""]
@@ -766,7 +887,7 @@ def spectrum_section(run, plt, figures, with_model):
     axis.set_title(f"Model output spectrum at {SPECTRUM_CORNER}, 20 MS/s, {len(values)} samples: "
                    f"SFDR {result['sfdr_db']:.1f} dB", fontsize=10)
     axis.grid(alpha=0.3)
-    finish(figure, figures, "datasheet_spectrum.png", f"sign-off run {shown(folder)}, {run.date}")
+    finish(figure, figures, "datasheet_spectrum.png", f"sign-off run {shown(folder)}, {run.date}; real-number model")
 
     records = {parse_where(record["where"])["corner"]: record["value"] for record in run.values.get("sfdr", [])}
     row = (f"the row sfdr reads {records[SPECTRUM_CORNER]:.4g} dB there" if SPECTRUM_CORNER in records
@@ -805,15 +926,15 @@ def write(signoff_run, datasheet_run, doc, config=CONFIG, with_model=True):
     matplotlib.use("Agg")
     from matplotlib import pyplot as plt
 
-    loop = read_loop(datasheet_run, run)
+    loop, slow, ports = read_loop(datasheet_run, run), read_slow(datasheet_run), top_ports()
     figures = []
-    curves = (settling_section(run, plt, figures) + amplitude_section(run, plt, figures) + tail_section(run, plt, figures)
-              + loop_section(loop, plt, figures) + startup_section(run, plt, figures)
-              + spectrum_section(run, plt, figures, with_model))
+    curves = (settling_section(run, plt, figures) + amplitude_section(run, plt, figures)
+              + tail_section(run, slow, plt, figures) + loop_section(loop, plt, figures)
+              + startup_section(run, plt, figures) + spectrum_section(run, plt, figures, with_model))
     lines = [f"<!-- generated by hbflow.datasheet from the sign-off run {shown(run.folder)} of {run.date} and the "
              f"datasheet run {shown(datasheet_run)} of {loop['date']}; do not edit -->",
              "# Housebias: switched-capacitor gain-of-2 stage with clock-tracking bias", ""]
-    lines += function_section() + pins_section() + conditions_section(run) + runs_section(run, loop)
+    lines += function_section(run, ports) + pins_section(ports) + conditions_section(run) + runs_section(run, loop, slow)
     lines += specification_section(run) + corners_section(run) + curves + layout_section(run, doc)
 
     doc = Path(doc)
@@ -841,7 +962,7 @@ def main(argv):
     except (DatasheetError, raw.RawError, measure.MeasureError, model.ModelError) as error:
         sys.exit(f"error: datasheet: {error}")
     for path in written:
-        print(f"wrote {shown(path)} ({path.stat().st_size // 1024} kB)")
+        print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":

@@ -26,14 +26,14 @@ ITAIL_NOMINAL_A = 160e-6       # 16 C1 Fclk Vref at 20 MS/s
 ITAIL_SPREAD = 0.35            # the tail's corner spread limit
 BETA_MIN, BETA_MAX = 0.40, 0.50  # Cf over Cs + Cf + input and wiring capacitance
 CL_EFF_MIN_F, CL_EFF_MAX_F = 0.6e-12, 1.4e-12  # about the 0.96 pF budget of a side's load
-TAU_MIN_S, TAU_MAX_S = 0.05e-6, 10e-6          # the reference's filter, both settings
+TAU_MIN_S, TAU_MAX_S = 0.05e-6, 10e-6          # the reference's filter, every setting
 
 TRANSFER_SPAN_V = 0.4          # the sweep must reach the full-scale output on both sides
 SLOPE_WINDOW_V = 0.02          # rows about vout = 0 that give the DC gain
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*(#.*)?$")
 LOOP_NAMES = ("ugf_mhz", "pm_deg", "beta", "itail_ua")
 STEP_NAMES = ("sr_v_per_us", "itail_step_ua")
-TAU_NAMES = ("tau_fast_us", "tau_slow_us")
+TAU_NAMES = ("tau_fast_us", "tau_mid_us", "tau_slow_us")
 
 
 class FitError(ValueError):
@@ -153,7 +153,8 @@ def fit(corner, fclk, measured, transfer, base=None):
         raise FitError(f"the transistor step gives {step_given[0]} but not {set(STEP_NAMES).difference(step_given).pop()}")
     taus_given = [name for name in TAU_NAMES if name in measured]
     if taus_given and len(taus_given) != len(TAU_NAMES):
-        raise FitError(f"the speed change gives {taus_given[0]} but not {set(TAU_NAMES).difference(taus_given).pop()}")
+        absent = ", ".join(name for name in TAU_NAMES if name not in taus_given)
+        raise FitError(f"the speed change gives {taus_given[0]} but not {absent}")
     if (not step_given or not taus_given) and base is None:
         raise FitError("no transistor step or speed change in the measured runs, and no --base parameter file")
 
@@ -180,9 +181,10 @@ def fit(corner, fclk, measured, transfer, base=None):
     if taus_given:
         change = f"transistor speed change, {corner}"
         lines += [("tau_fast_s", measured["tau_fast_us"] * 1e-6, change),
+                  ("tau_mid_s", measured["tau_mid_us"] * 1e-6, change),
                   ("tau_slow_s", measured["tau_slow_us"] * 1e-6, change)]
     else:
-        lines += [_from_base(base, "tau_fast_s"), _from_base(base, "tau_slow_s")]
+        lines += [_from_base(base, "tau_fast_s"), _from_base(base, "tau_mid_s"), _from_base(base, "tau_slow_s")]
     lines.append(("gap_s", GAP_S, "phase generator's non-overlap"))
 
     values = {name: value for name, value, _ in lines}
@@ -195,6 +197,7 @@ def fit(corner, fclk, measured, transfer, base=None):
         ("beta", values["beta"], BETA_MIN, BETA_MAX, ""),
         ("cl_eff_f", values["cl_eff_f"], CL_EFF_MIN_F, CL_EFF_MAX_F, "F"),
         ("tau_fast_s", values["tau_fast_s"], TAU_MIN_S, TAU_MAX_S, "s"),
+        ("tau_mid_s", values["tau_mid_s"], TAU_MIN_S, TAU_MAX_S, "s"),
         ("tau_slow_s", values["tau_slow_s"], TAU_MIN_S, TAU_MAX_S, "s"),
     ]
     outside = []

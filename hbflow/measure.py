@@ -281,14 +281,16 @@ def _steady_mean(t, current, clock, count=10):
 
 
 def tail(folder):
-    fast, slow = _plot(folder, "tail20"), _plot(folder, "tail5")
-    period_fast = float(np.median(np.diff(clock_edges(fast.scale, fast["v(clkb)"]))))
-    period_slow = float(np.median(np.diff(clock_edges(slow.scale, slow["v(clkb)"]))))
-    if not 3.9 < period_slow / period_fast < 4.1:
-        raise MeasureError(f"the two runs are clocked at periods {period_fast:g} and {period_slow:g} s, not 1:4")
-    high = _steady_mean(fast.scale, np.abs(fast["i(vsst)"]), fast["v(clkb)"])
-    low = _steady_mean(slow.scale, np.abs(slow["i(vsst)"]), slow["v(clkb)"])
-    return {"ratio": high / low, "itail20_ua": 1e6 * high, "itail5_ua": 1e6 * low}
+    plots = {speed: _plot(folder, f"tail{speed}") for speed in (20, 10, 5)}
+    periods = {speed: float(np.median(np.diff(clock_edges(plot.scale, plot["v(clkb)"])))) for speed, plot in plots.items()}
+    for speed in (10, 5):
+        expected = 20 / speed
+        if not 0.975 * expected < periods[speed] / periods[20] < 1.025 * expected:
+            raise MeasureError(f"the runs at 20 and {speed} MS/s are clocked at periods {periods[20]:g} and "
+                               f"{periods[speed]:g} s, not 1:{expected:g}")
+    means = {speed: _steady_mean(plot.scale, np.abs(plot["i(vsst)"]), plot["v(clkb)"]) for speed, plot in plots.items()}
+    return {"ratio": means[20] / means[5], "ratio_10": means[20] / means[10],
+            "itail20_ua": 1e6 * means[20], "itail10_ua": 1e6 * means[10], "itail5_ua": 1e6 * means[5]}
 
 
 def vrefstep(folder):
@@ -354,23 +356,24 @@ def step_timing(folder):
     }
 
 
-def lag_time(times, means, t_switch, settle_windows=10, before_windows=5):
-    """Time after a switch for the remaining change to fall to 1/e of the whole change.
+def lag_time(times, means, t_switch, ratio, settle_windows=10, before_windows=5, tolerance=0.1):
+    """Time after a switch of the clock for the remaining change to fall to 1/e of the whole change.
 
     times are the window ends; the initial value is the mean of the windows before the switch and
-    the final one the mean of the last windows, which must agree within 0.5% with the ones before."""
+    the final one the mean of the last windows, which must agree within 0.5% with the ones before,
+    and the two must stand in the clocks' ratio (final over initial) within tolerance."""
     times, means = np.asarray(times, float), np.asarray(means, float)
     before = means[times <= t_switch][-before_windows:]
     after_times, after = times[times > t_switch], means[times > t_switch]
     if len(before) < before_windows or len(after) < 2 * settle_windows:
-        raise MeasureError("too few windows before or after the switch")
+        raise MeasureError(f"too few windows before or after the switch at {t_switch * 1e6:.3f} us")
     initial = float(np.mean(before))
     final = float(np.mean(after[-settle_windows:]))
     earlier = float(np.mean(after[-2 * settle_windows:-settle_windows]))
     if abs(final - earlier) > 0.005 * abs(final):
         raise MeasureError(f"the current still moves by {100 * (final - earlier) / final:.3g}% at the end")
-    if abs(final - initial) < 0.5 * abs(final):
-        raise MeasureError(f"the current moved from {initial:g} to {final:g} A: not a change of speed")
+    if not abs(final / initial / ratio - 1) <= tolerance:
+        raise MeasureError(f"the current moved from {initial:g} to {final:g} A, not by the clocks' ratio {ratio:g}")
     remaining = (after - final) / (initial - final)
     below = np.nonzero(remaining <= np.exp(-1))[0]
     if len(below) == 0:
@@ -380,21 +383,6 @@ def lag_time(times, means, t_switch, settle_windows=10, before_windows=5):
         return float(after_times[0] - t_switch)
     fraction = (remaining[k - 1] - np.exp(-1)) / (remaining[k - 1] - remaining[k])
     return float(after_times[k - 1] + fraction * (after_times[k] - after_times[k - 1]) - t_switch)
-
-
-def speed_change(folder, window=200e-9):
-    """The reference's lag after each change of speed, from 200 ns window means of IREF."""
-    plot = _plot(folder, "speed_change")
-    t = plot.scale
-    current = np.abs(plot["i(vl)"])
-    switches = np.concatenate((crossings(t, plot["v(sel)"], 0.5, False), crossings(t, plot["v(sel)"], 0.5, True)))
-    if len(switches) != 2 or switches[0] > switches[1]:
-        raise MeasureError(f"expected a change to 5 MS/s and one back, found switches at {switches}")
-    edges = np.arange(0.0, t[-1], window)
-    ends, means = edges[1:], period_means(t, current, edges)
-    slow = lag_time(ends[ends <= switches[1]], means[ends <= switches[1]], switches[0])
-    fast = lag_time(ends, means, switches[1])
-    return {"tau_slow_us": 1e6 * slow, "tau_fast_us": 1e6 * fast}
 
 
 BENCHES = {"settle": settle, "tail": tail, "vrefstep": vrefstep}

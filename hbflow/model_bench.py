@@ -2,9 +2,11 @@
 
 At every corner the loop deck runs once (a short transient of the reference copy for the bias,
 the loaded OTA's static transfer and the loop's AC) and the model runs a coherent sine record
-(sfdr_db). At tt the settle deck and the speed-change deck run beside it, and the model's time to
-0.1% is set against the transistors' (t_settle_error_pct). Elsewhere the load and the reference's
-lag come from the tt parameter file, model/params_tt.txt.
+(sfdr_db), all at the run's clock. At tt the settle deck runs beside it, and the model's time to
+0.1% is set against the transistors' (t_settle_error_pct); at tt and 20 MS/s the speed-change deck
+runs too. Elsewhere the load, and away from tt and 20 MS/s the reference's lags, come from the tt
+parameter file, model/params_tt.txt: the speed-change deck sets its own clocks, so its lags do not
+depend on the run's.
 """
 
 import os
@@ -18,10 +20,16 @@ import numpy as np
 
 from . import measure, raw
 from . import model as hbmodel
+from .fit import FCLK_REFERENCE_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
 BASE_PARAMS = ROOT / "model" / "params_tt.txt"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# the speed-change deck's states (MS/s) and the lag each change gives
+SPEEDS = (20, 5, 20, 10, 20)
+LAGS = {(20, 5): "tau_slow_us", (5, 20): "tau_fast_us", (20, 10): "tau_mid_us", (10, 20): "tau_fast_from_10_us"}
+DECKS_AT_ONCE = 2
 
 
 class BenchError(RuntimeError):
@@ -38,10 +46,14 @@ def _environment(name):
 def write_deck(body, folder, name, vdd, fclk, header, netlist):
     """The deck body behind the corner's header and netlist, as signoff builds its own decks.
 
-    Includes of cells that the netlist defines are dropped; the others point into the project."""
+    Includes of cells that the netlist defines are dropped; the others point into the project. The
+    corner's supply and the run's clock are set again before .end, since the body sets its own and
+    ngspice keeps the last."""
     cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     lines = Path(body).read_text().splitlines()
-    out = [lines[0], f".include {header}", f".param vdd={vdd}", f".param fclk={fclk}", f".include {netlist}"]
+    settings = [f".param vdd={vdd}", f".param fclk={fclk}"]
+    out = [lines[0], f".include {header}", *settings, f".include {netlist}"]
+    ended = False
     for line in lines[1:]:
         match = re.match(r"^\.include\s+(\S+)", line, re.I)
         if match:
@@ -49,7 +61,12 @@ def write_deck(body, folder, name, vdd, fclk, header, netlist):
             if Path(path).stem in cells:
                 continue
             line = f".include {ROOT / path}"
+        if re.match(r"^\.end\s*$", line, re.I):
+            out += settings
+            ended = True
         out.append(line)
+    if not ended:
+        raise BenchError(f"{body}: no .end line")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(out) + "\n")
     return deck
@@ -108,23 +125,61 @@ def transfer(folder):
     return out
 
 
-def block_runs(folder, corner, vdd, fclk, header, netlist):
-    """The transistor runs of this corner, in parallel, and their figures for the fit."""
-    decks = {"loop": ROOT / "benches" / "loop.sp"}
+def speed_change(folder, window=200e-9):
+    """The reference's lag after each change of the speed-change deck, from 200 ns window means of IREF."""
+    path = Path(folder) / "speed_change.raw"
+    plots = [plot for plot in raw.read(path) if plot.name.lower().startswith("transient")]
+    if len(plots) != 1:
+        raise BenchError(f"{path}: expected one transient plot, found {len(plots)}")
+    plot = plots[0]
+    t = plot.scale
+    speeds = np.where(plot["v(sel1)"] > 0.5, 20, np.where(plot["v(sel0)"] > 0.5, 10, 5))
+    changes = np.nonzero(np.diff(speeds))[0]
+    order = [int(speeds[0])] + [int(speeds[k + 1]) for k in changes]
+    if tuple(order) != SPEEDS:
+        raise BenchError(f"{path}: the deck ran at {order} MS/s, expected {list(SPEEDS)}")
+
+    switches = [(t[k] + t[k + 1]) / 2 for k in changes]
+    edges = np.arange(0.0, t[-1], window)
+    ends, means = edges[1:], measure.period_means(t, np.abs(plot["i(vl)"]), edges)
+    bounds = [0.0, *switches, t[-1]]
+    lags = {}
+    for index, switch in enumerate(switches):
+        inside = (ends > bounds[index]) & (ends <= bounds[index + 2])
+        before, after = SPEEDS[index], SPEEDS[index + 1]
+        lags[LAGS[before, after]] = 1e6 * measure.lag_time(ends[inside], means[inside], switch, after / before)
+    return lags
+
+
+def decks(corner, fclk):
+    """The transistor decks of a run, longest first: the speed-change deck at tt and 20 MS/s, the
+    settle deck at tt, and the loop deck everywhere."""
+    chosen = {}
+    if corner == "tt" and fclk == FCLK_REFERENCE_HZ:
+        chosen["speed_change"] = ROOT / "benches" / "speed_change.sp"
     if corner == "tt":
-        decks["settle"] = ROOT / "benches" / "settle.sp"
-        decks["speed_change"] = ROOT / "benches" / "speed_change.sp"
-    paths = {name: write_deck(body, folder, name, vdd, fclk, header, netlist) for name, body in decks.items()}
-    with ThreadPoolExecutor(len(paths)) as pool:
+        chosen["settle"] = ROOT / "benches" / "settle.sp"
+    chosen["loop"] = ROOT / "benches" / "loop.sp"
+    return chosen
+
+
+def block_runs(folder, corner, vdd, fclk, header, netlist):
+    """The transistor runs of this corner, two at a time, and their figures for the fit."""
+    chosen = decks(corner, fclk)
+    paths = {name: write_deck(body, folder, name, vdd, fclk, header, netlist) for name, body in chosen.items()}
+    # Two decks at a time: the loop deck follows the shorter of the other two, and the bench still
+    # takes about as long as the speed change alone.
+    with ThreadPoolExecutor(min(len(paths), DECKS_AT_ONCE)) as pool:
         logs = dict(zip(paths, pool.map(lambda path: run_deck(path, folder), paths.values())))
     loop = figures(logs["loop"])
     missing = [name for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua") if name not in loop]
     if missing:
         raise BenchError(f"the loop deck printed no {', '.join(missing)}")
     measured = {name: loop[name] for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua")}
-    if corner == "tt":
+    if "settle" in chosen:
         measured.update(measure.step_timing(folder))
-        measured.update(measure.speed_change(folder))
+    if "speed_change" in chosen:
+        measured.update(speed_change(folder))
     return measured, transfer(folder)
 
 
@@ -151,7 +206,7 @@ def main():
     params = folder / "params.txt"
     fit = ["-m", "hbflow.fit", "--corner", corner, "--fclk", repr(fclk), "--measured", str(folder / "measured.txt"),
            "--transfer", str(table), "--out", str(params)]
-    if corner != "tt":
+    if "speed_change" not in decks(corner, fclk):
         fit += ["--base", str(BASE_PARAMS)]
     # A refusal for parameters outside their windows is the block's fault (design review M3): its
     # count is printed for row model_fit and no model figure follows. Any other refusal fails the bench.
@@ -167,13 +222,14 @@ def main():
         print(f"model: the fit refused the block, so no model figure: {result.stderr.strip()[-400:]}", file=sys.stderr)
         return
 
-    sine = python("-m", "hbflow.model", "sine", str(params), str(folder), folder=folder)
+    clock = ["--fclk", repr(fclk)]
+    sine = python("-m", "hbflow.model", "sine", str(params), str(folder), *clock, folder=folder)
     if "sfdr_db" not in sine:
         raise BenchError("the model's sine record printed no sfdr_db")
     print(f"sfdr_db = {sine['sfdr_db']:.6g}")
 
-    if corner == "tt":
-        step = python("-m", "hbflow.model", "step", str(params), str(folder), folder=folder)
+    if "settle" in decks(corner, fclk):
+        step = python("-m", "hbflow.model", "step", str(params), str(folder), *clock, folder=folder)
         if "t_settle_ns" not in step:
             raise BenchError("the model's step printed no t_settle_ns")
         model, transistor = step["t_settle_ns"], measured["t_settle_ns"]

@@ -7,21 +7,22 @@ module tb_ctrl_reset;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
-  logic fast_req = 1'bx;
-  logic spd;
+  logic [1:0] speed_req = 2'bxx;
+  logic spd1;
+  logic spd0;
   logic ready;
 
-  bit spd_unknown = 1'b0;
+  bit speed_unknown = 1'b0;
   bit ready_unknown = 1'b0;
   int unknowns = 0;
 
-  hb_ctrl ctrl (.clk(clk), .rst_n(rst_n), .fast_req(fast_req), .spd(spd), .ready(ready));
+  hb_ctrl ctrl (.clk(clk), .rst_n(rst_n), .speed_req(speed_req), .spd1(spd1), .spd0(spd0), .ready(ready));
 
   initial repeat (2 * (16 + CYCLES_AFTER)) #(HALF) clk = ~clk;
 
   // x or z on an output bit, counted once a check point
   function automatic int unknown_bits();
-    return ($isunknown(spd) ? 1 : 0) + ($isunknown(ready) ? 1 : 0);
+    return ($isunknown(spd1) ? 1 : 0) + ($isunknown(spd0) ? 1 : 0) + ($isunknown(ready) ? 1 : 0);
   endfunction
 
   initial begin
@@ -33,17 +34,17 @@ module tb_ctrl_reset;
 
     repeat (4) @(posedge clk);
     #1 unknowns += unknown_bits();
-    fast_req = 1'b1;
+    speed_req = 2'b01;
 
     repeat (4) @(posedge clk);
     #11 rst_n = 1'b1;
     repeat (CYCLES_AFTER) begin
       @(posedge clk);
       #1;
-      spd_unknown |= $isunknown(spd);
+      speed_unknown |= $isunknown({spd1, spd0});
       ready_unknown |= $isunknown(ready);
     end
-    unknowns += spd_unknown + ready_unknown;
+    unknowns += speed_unknown + ready_unknown;
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -1,6 +1,7 @@
 module housebias_model (
   input  logic clk,
-  input  logic spd,
+  input  logic spd1,
+  input  logic spd0,
   input  real  vin,
   output real  vheld,
   output real  vfinal,
@@ -14,6 +15,7 @@ module housebias_model (
   localparam real BAND = 1e-3;
   localparam real READ_BEFORE_END_S = 1e-9;
   localparam int TABLE_SIZE = 4096;
+  localparam int PARAMETER_COUNT = 12;
 
   // The step limit covers a 50 us held phase; the state reaches its fixed point long before.
   localparam int MAX_STEPS = 1 << 20;
@@ -26,7 +28,7 @@ module housebias_model (
   // parameters
   string corner;
   real fclk_fit_hz, itail_fit_a, ugf_hz, pm_deg, beta, gain, cl_eff_f;
-  real tau_fast_s, tau_slow_s, gap_s;
+  real tau_fast_s, tau_mid_s, tau_slow_s, gap_s;
   real table_vout [0:TABLE_SIZE-1];
   real table_vid [0:TABLE_SIZE-1];
   real table_intercept [0:TABLE_SIZE-1];
@@ -50,16 +52,17 @@ module housebias_model (
 
   function string parameter_name(input int index);
     case (index)
-      0: return "corner";
-      1: return "fclk_fit_hz";
-      2: return "itail_fit_a";
-      3: return "ugf_hz";
-      4: return "pm_deg";
-      5: return "beta";
-      6: return "gain";
-      7: return "cl_eff_f";
-      8: return "tau_fast_s";
-      9: return "tau_slow_s";
+      0:  return "corner";
+      1:  return "fclk_fit_hz";
+      2:  return "itail_fit_a";
+      3:  return "ugf_hz";
+      4:  return "pm_deg";
+      5:  return "beta";
+      6:  return "gain";
+      7:  return "cl_eff_f";
+      8:  return "tau_fast_s";
+      9:  return "tau_mid_s";
+      10: return "tau_slow_s";
       default: return "gap_s";
     endcase
   endfunction
@@ -67,7 +70,7 @@ module housebias_model (
   task automatic read_parameters;
     string file, line, name, first, second, extra;
     int fd, i, fields, index;
-    bit [10:0] seen;
+    bit [PARAMETER_COUNT-1:0] seen;
 
     if (!$value$plusargs("params=%s", file)) $fatal(1, "housebias_model: no +params=FILE");
     fd = $fopen(file, "r");
@@ -92,7 +95,7 @@ module housebias_model (
       end else if (fields > 0) begin
         if (fields != 2) $fatal(1, "housebias_model: expected 'name value': '%s'", line);
         index = -1;
-        for (i = 0; i < 11; i++) if (parameter_name(i) == name) index = i;
+        for (i = 0; i < PARAMETER_COUNT; i++) if (parameter_name(i) == name) index = i;
         if (index < 0) $fatal(1, "housebias_model: unknown parameter %s", name);
         if (seen[index]) $fatal(1, "housebias_model: %s given twice", name);
         seen[index] = 1'b1;
@@ -106,18 +109,19 @@ module housebias_model (
           6:  gain = number_of(first);
           7:  cl_eff_f = number_of(first);
           8:  tau_fast_s = number_of(first);
-          9:  tau_slow_s = number_of(first);
-          10: gap_s = number_of(first);
+          9:  tau_mid_s = number_of(first);
+          10: tau_slow_s = number_of(first);
+          11: gap_s = number_of(first);
         endcase
       end
     end
     $fclose(fd);
 
-    for (i = 0; i < 11; i++) if (!seen[i])
+    for (i = 0; i < PARAMETER_COUNT; i++) if (!seen[i])
       $fatal(1, "housebias_model: %s missing from %s", parameter_name(i), file);
     if (table_rows < 2) $fatal(1, "housebias_model: fewer than two transfer rows in %s", file);
     if (fclk_fit_hz <= 0 || itail_fit_a <= 0 || ugf_hz <= 0 || beta <= 0 || cl_eff_f <= 0 ||
-        tau_fast_s <= 0 || tau_slow_s <= 0 || gap_s < 0 || pm_deg <= 0 || pm_deg >= 90)
+        tau_fast_s <= 0 || tau_mid_s <= 0 || tau_slow_s <= 0 || gap_s < 0 || pm_deg <= 0 || pm_deg >= 90)
       $fatal(1, "housebias_model: a parameter in %s is out of its physical range", file);
 
     for (i = 0; i < table_rows - 1; i++) begin
@@ -303,6 +307,14 @@ module housebias_model (
     return itail_fit_a * (1.0 / period) / fclk_fit_hz;
   endfunction
 
+  // reference's lag by speed code
+  // Code 1 1 is taken as 20 MS/s, as in the reference; an unknown pin counts as low.
+  function real reference_lag();
+    if (spd1 === 1'b1) return tau_fast_s;
+    if (spd0 === 1'b1) return tau_mid_s;
+    return tau_slow_s;
+  endfunction
+
   initial begin
     real step_ps;
     read_parameters();
@@ -323,7 +335,7 @@ module housebias_model (
     if (have_fall) begin
       period = now - last_fall;
       target = target_current(period);
-      itail = target + (itail - target) * $exp(-period / (spd === 1'b1 ? tau_fast_s : tau_slow_s));
+      itail = target + (itail - target) * $exp(-period / reference_lag());
     end else if (now > last_rise) begin
       itail = target_current(2.0 * (now - last_rise));
     end

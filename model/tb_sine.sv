@@ -14,11 +14,11 @@ module tb_sine;
   int fd, n;
 
   logic clk = 1'b1;
-  logic spd;
+  logic spd1, spd0;
   real vin = 0.0;
   real vheld, vfinal, itail, tsettle;
 
-  housebias_model dut (.clk(clk), .spd(spd), .vin(vin), .vheld(vheld), .vfinal(vfinal),
+  housebias_model dut (.clk(clk), .spd1(spd1), .spd0(spd0), .vin(vin), .vheld(vheld), .vfinal(vfinal),
                        .itail(itail), .tsettle(tsettle));
 
   function automatic int common_divisor(input int a, input int b);
@@ -42,7 +42,8 @@ module tb_sine;
       $fatal(1, "tb_sine: %0d cycles in %0d samples is not coherent", cycles, samples);
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "tb_sine: cannot write %s", out);
-    spd = fclk > 10e6;
+    spd1 = fclk > 15e6;
+    spd0 = fclk > 7.5e6 && fclk < 15e6;
     half = 0.5e9 / fclk;
 
     // Sample n is taken at a fall, held at the next rise, and written at the fall after that.

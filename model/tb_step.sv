@@ -8,21 +8,22 @@ module tb_step;
   real fclk = 20e6;
   real half;
   logic clk = 1'b1;
-  logic spd;
+  logic spd1, spd0;
   real vin_rise = 0.2, vin_fall = -0.2;
   real vheld_rise, vfinal_rise, itail_rise, tsettle_rise;
   real vheld_fall, vfinal_fall, itail_fall, tsettle_fall;
 
   // One model a step, on the same clock: each holds its own amplify phase, and neither sees the
   // long period that a hold leaves behind in the tail current's clock measurement.
-  housebias_model rise (.clk(clk), .spd(spd), .vin(vin_rise), .vheld(vheld_rise),
+  housebias_model rise (.clk(clk), .spd1(spd1), .spd0(spd0), .vin(vin_rise), .vheld(vheld_rise),
                         .vfinal(vfinal_rise), .itail(itail_rise), .tsettle(tsettle_rise));
-  housebias_model fall (.clk(clk), .spd(spd), .vin(vin_fall), .vheld(vheld_fall),
+  housebias_model fall (.clk(clk), .spd1(spd1), .spd0(spd0), .vin(vin_fall), .vheld(vheld_fall),
                         .vfinal(vfinal_fall), .itail(itail_fall), .tsettle(tsettle_fall));
 
   initial begin
     void'($value$plusargs("fclk=%g", fclk));
-    spd = fclk > 10e6;
+    spd1 = fclk > 15e6;
+    spd0 = fclk > 7.5e6 && fclk < 15e6;
     half = 0.5e9 / fclk;
 
     repeat (NORMAL_CYCLES) begin

@@ -1,13 +1,16 @@
 """hbflow.ctrl and hbflow.ctrl_flow read their tools' output strictly: a missing report or line fails."""
 
 import json
+import shutil
+import subprocess
 
 import pytest
 
 from hbflow import ctrl, ctrl_flow
 
 FIGURES = ctrl.BENCH["figures"]
-FINISH = "logic/tb_ctrl.sv:201: $finish called at 363450000000 (1fs)"
+FINISH = "logic/tb_ctrl.sv:280: $finish called at 863800000000 (1fs)"
+FAULT = ctrl.ROOT / "tests/faults/hb_ctrl_ready_kept_on_change.patch"
 
 
 def bench_output(*lines):
@@ -15,17 +18,17 @@ def bench_output(*lines):
 
 
 def test_bench_output_is_read():
-    text = bench_output("failure: 70400.1 ns: spd moved while ready was high", "samples = 1419",
+    text = bench_output("failure: 70600.1 ns: speed moved while ready was high", "samples = 3885",
                         "error_max_pct = 0.000010", "failures = 1", FINISH)
-    assert ctrl.parse(text, FIGURES) == {"samples": 1419, "error_max_pct": 1e-5, "failures": 1}
+    assert ctrl.parse(text, FIGURES) == {"samples": 3885, "error_max_pct": 1e-5, "failures": 1}
 
 
 @pytest.mark.parametrize("text", [
-    bench_output("samples = 1419", "error_max_pct = 0.1", FINISH),
-    bench_output("samples = 1419", "error_max_pct = 0.1", "failures = 0", "failures = 0", FINISH),
-    bench_output("samples = 1419", "error_max_pct = 0.1", "failures = 0.5", FINISH),
-    bench_output("samples = 1419", "error_max_pct = 0.1", "failures = 0", "VVP ERROR: operand width mismatch"),
-    bench_output("samples = 1419", "error_max_pct = 0.1", "failures = 0", "settled = 3"),
+    bench_output("samples = 3885", "error_max_pct = 0.1", FINISH),
+    bench_output("samples = 3885", "error_max_pct = 0.1", "failures = 0", "failures = 0", FINISH),
+    bench_output("samples = 3885", "error_max_pct = 0.1", "failures = 0.5", FINISH),
+    bench_output("samples = 3885", "error_max_pct = 0.1", "failures = 0", "VVP ERROR: operand width mismatch"),
+    bench_output("samples = 3885", "error_max_pct = 0.1", "failures = 0", "settled = 3"),
     "",
 ], ids=["missing", "twice", "not an integer", "vvp error", "unknown figure", "empty"])
 def test_bench_output_that_cannot_be_read_fails(text):
@@ -35,6 +38,15 @@ def test_bench_output_that_cannot_be_read_fails(text):
 
 def test_reset_output_is_read():
     assert ctrl.parse(bench_output("reset_unknowns = 0", FINISH), ctrl.RESET_BENCH["figures"]) == {"reset_unknowns": 0}
+
+
+def test_planted_fault_applies_to_the_logic(tmp_path):
+    assert FAULT.read_text().startswith("Deliberate test bug")
+    (tmp_path / "logic").mkdir()
+    shutil.copy(ctrl.ROOT / "logic/hb_ctrl.sv", tmp_path / "logic")
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "--dry-run", "-i", str(FAULT)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 17.
@@ -55,7 +67,7 @@ LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 
 ITEM = "<item><category>'m1.1'</category><cell>hb_ctrl</cell><values><value>box: (0,0;1,1)</value></values></item>"
 
-STA_REPORT = """Startpoint: fast_req (input port clocked by clkb)
+STA_REPORT = """Startpoint: speed_req[1] (input port clocked by clkb)
                                  9.3846   slack (MET)
 worst slack max 9.3846
 worst slack min 0.1957

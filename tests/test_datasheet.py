@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import make_cases
 import numpy as np
 import pytest
 
-from hbflow import datasheet, measure, model, raw, results
+from hbflow import amplitude, datasheet, measure, model, raw, results
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = "row,where,value,unit,netlist\n"
@@ -242,3 +243,200 @@ def test_the_results_table_reads_the_clock_of_a_place_with_more_settings(tmp_pat
     config.write_text('[[spec]]\nname = "ramp_startup"\nfigure = "scref_loop.startup_us"\nmax = 16\nunit = "us"\n')
     text = results.table(folder, config)
     assert "| 11.39 at 20 MS/s, 10.99 at 5 MS/s |" in text
+
+
+# three speeds, and a run of two
+
+CORNERS = {"tt": (1.0, 2e-9, 0.2e-6), "ss_hot": (0.86, 2.6e-9, 0.5e-6)}  # tail scale, settling tau at 20 MS/s, tail tau
+MIRROR = 16.2
+
+
+def tail_ua(corner, clock):
+    """A tail 0.5% over proportional at 5 MS/s, so each corner's departure from its line is known."""
+    return 160 * CORNERS[corner][0] * clock / 20e6 * (1 + 0.005 * (5e6 / clock - 0.25) / 0.75)
+
+
+def speed_run(folder, clocks, slow=True):
+    """A sign-off run of settle records at every clock and corner, in a copy of the project, with its
+    configuration, the reference's IREF at tt and the slowest clock, and a datasheet run at 2.5 MS/s."""
+    project = folder / "project"
+    (project / "signoff").mkdir(parents=True)
+    (project / "signoff" / "housebias.toml").write_text("")
+    run = project / "build" / "signoff" / "housebias"
+    speeds = {clock: f"{clock / 1e6:g}M" for clock in clocks}
+    config = ["[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.8\ntemp = 27\n",
+              "[[corner]]\nname = 'ss_hot'\nprocess = 'ss'\nvdd = 1.62\ntemp = 85\n"]
+    config += [f"[[spec]]\nname = 'settle_{speed}'\nfigure = 'settle.error_pct'\nmax = 0.1\nat = {{fclk = {clock}}}\n"
+               for clock, speed in speeds.items()]
+    config += [f"[[spec]]\nname = '{name}'\nfigure = 'settle.startup_us'\nmax = {limit}\nat = {{fclk = {list(at)}}}\n"
+               for name, limit, at in (("startup", 20, [c for c in clocks if c != 10e6]), ("startup_10M", 20, [c for c in clocks if c == 10e6]),
+                                       ("startup_budget", 16, clocks)) if at]
+    config += [f"[[spec]]\nname = 'tail_20M_{corner}'\nfigure = 'settle.itail_ua'\nat = {{fclk = 20e6}}\n"
+               f"corners = ['{corner}']\nstretch = true\n" for corner in CORNERS]
+    config += [f"[[spec]]\nname = '{name}'\nfigure = 'tail.{figure}'\nmin = 1.9\n"
+               for name, figure in (("tail_ratio", "ratio"), ("tail_ratio_10M", "ratio_10")) if figure == "ratio" or 10e6 in clocks]
+    (folder / "config.toml").write_text("\n".join(config))
+
+    # settle at each corner and clock, read as signoff reads it
+    lines = []
+    for corner, (scale, tau, tail_tau) in CORNERS.items():
+        for clock, speed in speeds.items():
+            where = f"{corner} fclk={clock}"
+            place = run / "spec" / "settle" / where.replace(" ", "_").replace("=", "_")
+            place.mkdir(parents=True)
+            make_cases.settle_case(place / "settle.raw", fclk=clock, tau_rise=tau * 20e6 / clock, tau_fall=tau * 20e6 / clock,
+                                   itail=1e-6 * tail_ua(corner, clock), tail_tau=tail_tau)
+            (place / "cells.spice").write_text("* hb_ota, extracted by Magic\n")
+            figures = measure.settle(place)
+            (place / "post.log").write_text("".join(f"{name} = {value!r}\n" for name, value in figures.items() if value is not None))
+            lines += [f"settle_{speed},{where},{figures['error_pct']!r},%,schematic",
+                      f"{'startup_10M' if clock == 10e6 else 'startup'},{where},{figures['startup_us']!r},us,schematic",
+                      f"startup_budget,{where},{figures['startup_us']!r},us,schematic"]
+            if clock == 20e6:
+                lines.append(f"tail_20M_{corner},{where},{figures['itail_ua']!r},uA,schematic")
+    write_values(run, lines)
+    judged = ["tail_ratio", "startup", "startup_budget"] + (["tail_ratio_10M", "startup_10M"] if 10e6 in clocks else [])
+    items = [{"name": name, "status": "pass"} for name in judged + [f"settle_{speed}" for speed in speeds.values()]]
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {}, "checks": {"spec": {"items": items}}}))
+
+    # IREF of the reference alone at tt and the slowest clock, and the datasheet run at 2.5 MS/s
+    reference = run / "spec" / "scref_loop" / f"tt_fclk_{min(clocks)}"
+    reference.mkdir(parents=True)
+    (reference / "run.log").write_text(f"iref_ua = {tail_ua('tt', min(clocks)) / MIRROR!r}\n")
+    extra = project / "build" / "datasheet"
+    (extra / "loop").mkdir(parents=True)
+    if slow:
+        slow_run(extra / "scref_2M5", iref_ua=1.25)
+    return datasheet.SignoffRun(run, folder / "config.toml"), extra
+
+
+def slow_run(folder, iref_ua, folder_name="tt_fclk_2500000.0_tramp_1e-06", judged=True):
+    place = folder / "spec" / "scref_loop" / folder_name
+    place.mkdir(parents=True)
+    (place / "run.log").write_text(f"iref_ua = {iref_ua}\nripple_pct = 0.08\nstartup_us = 14\n")
+    (place / "cells.spice").write_text("* hb_cbias, extracted by Magic\n")
+    where = folder_name.replace("_fclk_", " fclk=").replace("_tramp_", " tramp=")
+    write_values(folder, [f"ref_startup,{where},14.0,us,schematic"] if judged else [f"bias_ripple,{where},0.08,%,schematic"])
+
+
+@pytest.fixture
+def plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    yield pyplot
+    pyplot.close("all")
+
+
+def test_the_tail_of_three_speeds_lies_on_one_line_down_to_2_5_ms(tmp_path, plt):
+    run, extra = speed_run(tmp_path, (20e6, 10e6, 5e6))
+    figures = []
+    text = "\n".join(datasheet.tail_section(run, datasheet.read_slow(extra), plt, figures))
+    assert [name for _, name, _ in figures] == ["datasheet_tail.png"]
+    assert "| corner | 5 MS/s (uA) | 10 MS/s (uA) | 20 MS/s (uA) | 20 over 5 MS/s | 20 over 10 MS/s |" in text
+    tt = next(line for line in text.splitlines() if line.startswith("| tt |")).split(" | ")
+    assert [float(value) for value in tt[1:4]] == pytest.approx([tail_ua("tt", clock) for clock in (5e6, 10e6, 20e6)], rel=2e-3)
+    assert float(tt[4]) == pytest.approx(4 / 1.005, abs=2e-3) and float(tt[5]) == pytest.approx(2 / (1 + 0.005 / 3), abs=2e-3)
+    assert tt[6] == "0.50%"
+    assert "The tail bench judges tail_ratio and tail_ratio_10M." in text
+
+    # IREF at 2.5 MS/s times the mirror's gain read from the run, not the nominal 16
+    assert f"gain at tt and 5 MS/s in the sign-off run, {MIRROR:.4g}" in text
+    assert f"a tail of {1.25 * MIRROR:.4g} uA" in text
+    assert "build/datasheet/scref_2M5, " in figures[0][2] and "extracted layout" in figures[0][2]
+
+
+def test_a_run_of_two_speeds_and_no_2_5_ms_point_says_so(tmp_path, plt):
+    run, extra = speed_run(tmp_path, (20e6, 5e6), slow=False)
+    assert datasheet.read_slow(extra) is None
+    figures = []
+    tail = "\n".join(datasheet.tail_section(run, None, plt, figures))
+    assert "| corner | 5 MS/s (uA) | 20 MS/s (uA) | 20 over 5 MS/s | off the line |" in tail and "10 MS/s" not in tail
+    assert "The point at 2.5 MS/s was not run" in tail
+    settle = "\n".join(datasheet.settling_section(run, plt, figures))
+    assert "row settle_20M" in settle and "row settle_5M" in settle and "10 MS/s" not in settle
+    start_up = "\n".join(datasheet.startup_section(run, plt, figures))
+    assert "of row startup." in start_up and "10 MS/s" not in start_up
+    assert "at tt, 5 MS/s; " in start_up and "at tt, 20 MS/s; " in start_up
+
+
+def test_settling_and_start_up_of_three_speeds(tmp_path, plt):
+    run, _ = speed_run(tmp_path, (20e6, 10e6, 5e6))
+    figures = []
+    settle = "\n".join(datasheet.settling_section(run, plt, figures))
+    for speed in ("20", "10", "5"):
+        assert f"at ss_hot, {speed} MS/s (row settle_{speed}M" in settle
+    start_up = "\n".join(datasheet.startup_section(run, plt, figures))
+    assert "of rows startup and startup_10M." in start_up
+    times = [part.split(" us at ")[1] for part in start_up.split(": ", 1)[1].split(" (limit")[0].split("; ")]
+    assert times[:3] == ["tt, 5 MS/s", "tt, 10 MS/s", "tt, 20 MS/s"] and times[3].startswith("ss_hot")
+    assert [name for _, name, _ in figures] == ["datasheet_settle.png", "datasheet_startup.png"]
+    assert all("extracted layout" in what for _, _, what in figures)
+
+
+def test_settling_against_amplitude_at_two_clocks(tmp_path, plt):
+    from test_amplitude import record
+
+    run, _ = speed_run(tmp_path, (20e6, 10e6, 5e6))
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + "\n[[spec]]\nname = 'settle_amplitude'\nfigure = 'settle_amp.error_max_pct'\n"
+                      "max = 0.02\nat = {fclk = 20e6}\n\n[[spec]]\nname = 'settle_amplitude_10M'\n"
+                      "figure = 'settle_amp.error_max_pct'\nat = {fclk = 10e6}\nstretch = true\n")
+    lines = []
+    for name, where, tau in (("settle_amplitude", "tt fclk=20000000.0", 3e-9), ("settle_amplitude_10M", "tt fclk=10000000.0", 3.3e-9)):
+        folder = run.folder / "spec" / "settle_amp" / where.replace(" ", "_").replace("=", "_")
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        record(folder, tau=tau)
+        (folder / "cells.spice").write_text("* hb_ota, extracted by Magic\n")
+        lines.append(f"{name},{where},{amplitude.amplitude(folder)['error_max_pct']!r},%,schematic")
+    (run.folder / "spec" / "values.csv").write_text((run.folder / "spec" / "values.csv").read_text() + "\n".join(lines) + "\n")
+    report = json.loads((run.folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "settle_amplitude", "status": "pass"})
+    (run.folder / "report.json").write_text(json.dumps(report))
+
+    text = "\n".join(datasheet.amplitude_section(datasheet.SignoffRun(run.folder, config), plt, []))
+    assert "bench settle_amp at 20 MS/s and 10 MS/s" in text
+    assert "row settle_amplitude at 20 MS/s and settle_amplitude_10M at 10 MS/s" in text
+    assert "| tt | 20 MS/s | " in text and "| tt | 10 MS/s | " in text
+
+
+def test_the_datasheet_run_at_2_5_ms_must_be_one_settled_run(tmp_path):
+    slow_run(tmp_path / "a" / "scref_2M5", iref_ua=1.25)
+    found = datasheet.read_slow(tmp_path / "a")
+    assert found["iref_ua"] == 1.25 and found["ripple_pct"] == 0.08
+    slow_run(tmp_path / "b" / "scref_2M5", iref_ua=1.25, judged=False)
+    with pytest.raises(datasheet.DatasheetError, match="no ref_startup value of its own"):
+        datasheet.read_slow(tmp_path / "b")
+    slow_run(tmp_path / "c" / "one", iref_ua=1.25)
+    slow_run(tmp_path / "c" / "two", iref_ua=1.25, folder_name="tt_fclk_2500000.0")
+    with pytest.raises(datasheet.DatasheetError, match="2 reference runs"):
+        datasheet.read_slow(tmp_path / "c")
+    # a run from a 10 ns ramp is not the one asked for
+    slow_run(tmp_path / "d" / "scref_2M5", iref_ua=1.25, folder_name="tt_fclk_2500000.0_tramp_1e-08")
+    assert datasheet.read_slow(tmp_path / "d") is None
+
+
+def test_the_pins_and_function_follow_the_speed_pins(tmp_path, monkeypatch):
+    three = SimpleNamespace(clocks=[20e6, 10e6, 5e6])
+    ports = "INP INN OUTP OUTN VCM VREF CLK CLKB SPD1 SPD0 VDDA VSST VDD VSS".split()
+    pins = "\n".join(datasheet.pins_section(ports))
+    assert "| SPD1 | in | speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s" in pins
+    assert "| SPD0 | in | speed code, low bit |" in pins and "| SPD |" not in pins
+    function = "\n".join(datasheet.function_section(three, ports))
+    assert "160 uA at 20 MS/s, 80 uA at 10 MS/s and 40 uA at 5 MS/s" in function
+    assert "SPD1 SPD0 selects its RC filter: 1 0 for 20 MS/s, 0 1 for 10 MS/s and 0 0 for 5 MS/s" in function
+    two = "\n".join(datasheet.function_section(SimpleNamespace(clocks=[20e6, 5e6]), ports[:8] + ["SPD"] + ports[10:]))
+    assert "160 uA at 20 MS/s and 40 uA at 5 MS/s" in two and "SPD selects its RC filter" in two
+
+    # the top cell's ports, of either design, and no mixture
+    (tmp_path / "design").mkdir()
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    for speed_pins, good in (("SPD1 SPD0", True), ("SPD", True), ("SPD SPD0", False), ("", False)):
+        (tmp_path / "design" / "housebias.spice").write_text(
+            f".subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB {speed_pins} VDDA VSST VDD VSS\n.ends\n")
+        if good:
+            assert datasheet.top_ports()[8:-4] == speed_pins.split()
+        else:
+            with pytest.raises(datasheet.DatasheetError, match="differ from the pins"):
+                datasheet.top_ports()
+    assert datasheet.listed(["5", "10", "20"], "or") == "5, 10 or 20" and datasheet.listed(["5"]) == "5"

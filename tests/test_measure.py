@@ -135,12 +135,15 @@ def test_post_prints_figures(cases):
     assert figures(done.stdout)["error_pct"] == pytest.approx(expected["settle_tau_x2"]["error_rise_pct"], rel=0.02)
 
 
-def test_tail_ratio_of_two_runs(cases):
+def test_tail_ratios_of_three_runs(cases):
     folder, expected = cases
     got = measure.tail(folder / "tail_ratio")
     assert got["ratio"] == pytest.approx(expected["tail_ratio"]["ratio"], rel=1e-3)
+    assert got["ratio_10"] == pytest.approx(expected["tail_ratio"]["ratio_10"], rel=1e-3)
     with pytest.raises(measure.MeasureError, match="not 1:4"):
         measure.tail(folder / "tail_same_clock")
+    with pytest.raises(measure.MeasureError, match="not 1:2"):
+        measure.tail(folder / "tail_mid_clock")
 
 
 def test_vref_step_overshoot(cases):
@@ -215,12 +218,12 @@ def test_lag_of_a_known_exponential_both_ways(initial, final):
     tau, switch = 2e-6, 5e-6
     ends = np.arange(1, 201) * 0.2e-6
     means = np.where(ends <= switch, initial, final + (initial - final) * np.exp(-(ends - switch) / tau))
-    assert measure.lag_time(ends, means, switch) == pytest.approx(tau, rel=0.01)
-    assert measure.lag_time(ends, means, switch) != pytest.approx(2 * tau, rel=0.2)
+    assert measure.lag_time(ends, means, switch, final / initial) == pytest.approx(tau, rel=0.01)
+    assert measure.lag_time(ends, means, switch, final / initial) != pytest.approx(2 * tau, rel=0.2)
 
 
 def test_lag_of_a_current_still_moving_is_refused():
     ends = np.arange(1, 61) * 0.2e-6
     means = np.where(ends <= 5e-6, 10e-6, 2.5e-6 + 7.5e-6 * np.exp(-(ends - 5e-6) / 5e-6))
     with pytest.raises(measure.MeasureError):
-        measure.lag_time(ends, means, 5e-6)
+        measure.lag_time(ends, means, 5e-6, 0.25)

@@ -19,7 +19,8 @@ EXAMPLE = ROOT / "tests" / "cases" / "model_params_example.txt"
 
 TT = {
     "corner": "tt", "fclk_fit_hz": 20e6, "itail_fit_a": 158e-6, "ugf_hz": 103e6, "pm_deg": 85.5, "beta": 0.44,
-    "gain": 2.0, "cl_eff_f": 0.9e-12, "tau_fast_s": 0.4e-6, "tau_slow_s": 1.5e-6, "gap_s": 1e-9,
+    "gain": 2.0, "cl_eff_f": 0.9e-12, "tau_fast_s": 0.4e-6, "tau_mid_s": 0.8e-6, "tau_slow_s": 1.5e-6,
+    "gap_s": 1e-9,
 }
 HELD_READ_S = 21 * 25e-9 - 2e-9   # tb_step's held phase at 20 MS/s: 21 half periods, less gap and read guard
 
@@ -190,11 +191,13 @@ def test_t_settle_error_pct():
         model.t_settle_error_pct(9.0, 0.0)
 
 
-@pytest.mark.parametrize("edit", ["drop_beta", "garble_ugf", "no_transfer", "unknown_name", "twice"])
+@pytest.mark.parametrize("edit", ["drop_beta", "drop_tau_mid", "garble_ugf", "no_transfer", "unknown_name", "twice"])
 def test_model_refuses_a_broken_parameter_file(tmp_path, edit):
     lines = EXAMPLE.read_text().splitlines()
     if edit == "drop_beta":
         lines = [line for line in lines if not line.startswith("beta ")]
+    elif edit == "drop_tau_mid":
+        lines = [line for line in lines if not line.startswith("tau_mid_s ")]
     elif edit == "garble_ugf":
         lines = [("ugf_hz 103e6x" if line.startswith("ugf_hz ") else line) for line in lines]
     elif edit == "no_transfer":
@@ -211,45 +214,77 @@ def test_model_refuses_a_broken_parameter_file(tmp_path, edit):
     assert "t_settle_ns" not in done.stdout
 
 
-def test_tail_current_lags_a_clock_change(tmp_path):
-    bench = tmp_path / "tb_lag.sv"
-    bench.write_text("""
+LAG_BENCH = """
 module tb_lag;
   timeunit 1ns;
   timeprecision 1fs;
   logic clk = 1'b1;
-  logic spd;
+  logic spd1, spd0;
   real vin = 0.1, vheld, vfinal, itail, tsettle;
-  housebias_model dut (.clk(clk), .spd(spd), .vin(vin), .vheld(vheld), .vfinal(vfinal),
+  housebias_model dut (.clk(clk), .spd1(spd1), .spd0(spd0), .vin(vin), .vheld(vheld), .vfinal(vfinal),
                        .itail(itail), .tsettle(tsettle));
   initial begin
-    void'($value$plusargs("spd=%d", spd));
+    void'($value$plusargs("spd1=%d", spd1));
+    void'($value$plusargs("spd0=%d", spd0));
     repeat (20) begin #25 clk = 1'b0; #25 clk = 1'b1; end
     $display("itail_fast = %.12e", itail);
     repeat (3) begin #100 clk = 1'b0; #100 clk = 1'b1; end
     $display("itail_after = %.12e", itail);
+    repeat (2) begin #50 clk = 1'b0; #50 clk = 1'b1; end
+    $display("itail_turn = %.12e", itail);
+    repeat (400) begin #50 clk = 1'b0; #50 clk = 1'b1; end
+    $display("itail_mid = %.12e", itail);
     $finish;
   end
 endmodule
-""")
+"""
+
+
+@pytest.mark.parametrize("code, lag", [((1, 0), "tau_fast_s"), ((0, 1), "tau_mid_s"), ((0, 0), "tau_slow_s"),
+                                       ((1, 1), "tau_fast_s")])
+def test_tail_current_lags_a_clock_change_by_the_speed_code(tmp_path, code, lag):
+    bench = tmp_path / "tb_lag.sv"
+    bench.write_text(LAG_BENCH)
     image = tmp_path / "tb_lag.vvp"
     assert model.icarus_version() >= model.ICARUS_MAJOR
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(model.MODEL), str(bench)], check=True)
-    for spd, tau in ((1, TT["tau_fast_s"]), (0, TT["tau_slow_s"])):
-        found = model.figures(model.run_bench(image, EXAMPLE, tmp_path, [f"+spd={spd}"]))
-        assert found["itail_fast"] == pytest.approx(158e-6, rel=1e-9)
-        # falls at 975 ns, then 1100, 1300, 1500 ns: one 125 ns period and two of 200 ns
-        current = 158e-6
-        for period in (125e-9, 200e-9, 200e-9):
-            target = 158e-6 * (1 / period) / 20e6
-            current = target + (current - target) * math.exp(-period / tau)
-        assert found["itail_after"] == pytest.approx(current, rel=1e-6)
+    found = model.figures(model.run_bench(image, EXAMPLE, tmp_path, [f"+spd1={code[0]}", f"+spd0={code[1]}"]))
+    tau = TT[lag]
+    assert found["itail_fast"] == pytest.approx(158e-6, rel=1e-9)
+
+    # falls at 975 ns, then 1100, 1300, 1500 ns: one 125 ns period and two of 200 ns; then 1650 and
+    # 1750 ns, one of 150 ns and one of 100 ns
+    current = 158e-6
+    periods = ((125e-9, None), (200e-9, None), (200e-9, "itail_after"), (150e-9, None), (100e-9, "itail_turn"))
+    for period, name in periods:
+        target = 158e-6 * (1 / period) / 20e6
+        current = target + (current - target) * math.exp(-period / tau)
+        if name:
+            assert found[name] == pytest.approx(current, rel=1e-6), name
+
+    # 40 us at 10 MS/s: half the current of 20 MS/s
+    assert found["itail_mid"] == pytest.approx(79e-6, rel=1e-6)
+
+
+def test_step_at_10_msps(tmp_path):
+    # A fit at 20 MS/s run at 10 MS/s: half the tail current, so slower slewing and a lower ugf.
+    fast = model.step(EXAMPLE, tmp_path / "fast")
+    slow = model.step(EXAMPLE, tmp_path / "slow", fclk=10e6)
+    assert fast["itail_ua"] == pytest.approx(158.0, rel=1e-9)
+    assert slow["itail_ua"] == pytest.approx(79.0, rel=1e-9)
+    assert slow["held_rise_v"] == pytest.approx(fast["held_rise_v"], rel=1e-9)
+    assert slow["t_settle_ns"] > 1.5 * fast["t_settle_ns"]
+
+    # a fit at 10 MS/s gives the model its own current at 10 MS/s
+    own = write_params(tmp_path / "own.txt", linear(2400), fclk_fit_hz=10e6, itail_fit_a=80e-6, ugf_hz=60e6)
+    assert model.step(own, tmp_path / "own", fclk=10e6)["itail_ua"] == pytest.approx(80.0, rel=1e-9)
 
 
 # fit
 
 MEASURED_TT = {"ugf_mhz": 103, "pm_deg": 85.5, "beta": 0.44, "itail_ua": 158, "sr_v_per_us": 175.6,
-               "itail_step_ua": 158.0, "tau_fast_us": 0.4, "tau_slow_us": 1.5, "dc_gain_db": 67.6}
+               "itail_step_ua": 158.0, "tau_fast_us": 0.4, "tau_mid_us": 0.8, "tau_slow_us": 1.5,
+               "tau_fast_from_10_us": 0.45, "dc_gain_db": 67.6}
 MEASURED_CORNER = {"ugf_mhz": 88, "pm_deg": 86, "beta": 0.44, "itail_ua": 139.6}
 
 
@@ -293,8 +328,21 @@ def test_fit_writes_a_file_the_model_runs(tmp_path):
     assert corner.returncode == 0, corner.stderr
     taken = fit.read_params(corner_out)
     assert taken["cl_eff_f"] == (parameters["cl_eff_f"][0], "from the tt fit (base)")
+    assert taken["tau_mid_s"] == (parameters["tau_mid_s"][0], "from the tt fit (base)")
     assert taken["tau_slow_s"] == (parameters["tau_slow_s"][0], "from the tt fit (base)")
     assert taken["ugf_hz"] == ("88000000", "loop bench AC, corner ss_hot")
+
+    # tt at 10 MS/s, as the model bench runs it: its own step, and the lags of the fit at 20 MS/s
+    values = {name: value for name, value in MEASURED_TT.items() if not name.startswith("tau_")}
+    values.update(ugf_mhz=62, itail_ua=79, itail_step_ua=79, sr_v_per_us=87.8)
+    slow, slow_out = run_fit(tmp_path, write_measured(tmp_path / "s.txt", values), write_transfer(tmp_path / "t.txt", 2400),
+                             fclk=10e6, base=out)
+    assert slow.returncode == 0, slow.stderr
+    own = fit.read_params(slow_out)
+    assert float(own["cl_eff_f"][0]) == pytest.approx(79e-6 / 87.8e6, rel=1e-6)
+    assert own["fclk_fit_hz"][0] == "10000000"
+    assert own["tau_mid_s"] == (parameters["tau_mid_s"][0], "from the tt fit (base)")
+    assert model.step(slow_out, tmp_path / "slow", fclk=10e6)["itail_ua"] == pytest.approx(79.0, rel=1e-9)
 
 
 def test_dc_gain_of_a_slipped_cascode_stops_the_fit(tmp_path):
@@ -319,6 +367,8 @@ def test_dc_gain_of_a_slipped_cascode_stops_the_fit(tmp_path):
     ("sr_v_per_us", 100, 20e6, False),
     ("sr_v_per_us", 0, 20e6, False),
     ("tau_slow_us", 20, 20e6, False),
+    ("tau_mid_us", 12, 20e6, False),
+    ("tau_mid_us", 0.03, 20e6, False),
     ("tau_fast_us", 0.01, 20e6, False),
 ])
 def test_fit_windows(tmp_path, name, value, fclk, passes):

@@ -139,17 +139,16 @@ def vrefstep_case(path, fclk=20e6, step_pct=5.0, damping=0.5, itail=160e-6):
     return {"overshoot_pct": overshoot_pct, "step_pct": step_pct}
 
 
-def tail_case(folder, fast=20e6, slow=5e6, itail_fast=160e-6, itail_slow=41e-6):
-    """Two tail records (tail20.raw, tail5.raw), each a tail current settling as 1 - exp(-t/1us)
-    at its own clock, so the ratio of the settled currents is itail_fast / itail_slow."""
-    expected = {}
-    for name, fclk, itail in (("tail20", fast, itail_fast), ("tail5", slow, itail_slow)):
+def tail_case(folder, fast=20e6, mid=10e6, slow=5e6, itail_fast=160e-6, itail_mid=80.5e-6, itail_slow=41e-6):
+    """Three tail records (tail20.raw, tail10.raw, tail5.raw), each a tail current settling as
+    1 - exp(-t/1us) at its own clock, so the ratios of the settled currents are itail_fast over the others."""
+    for name, fclk, itail in (("tail20", fast, itail_fast), ("tail10", mid, itail_mid), ("tail5", slow, itail_slow)):
         period = 1 / fclk
         t = np.linspace(0, 24e-6, int(24e-6 / period) * 40 + 1)
         current = itail * (1 - np.exp(-t / 1e-6)) * (1 + 0.01 * np.sin(4 * np.pi * fclk * t))
         raw.write(Path(folder) / f"{name}.raw", "Transient Analysis", ["time", "v(clkb)", "i(vsst)"],
                   ["time", "voltage", "current"], np.column_stack([t, VDD * _clock(t, period), current]), title="tail case")
-    return {"ratio": itail_fast / itail_slow}
+    return {"ratio": itail_fast / itail_slow, "ratio_10": itail_fast / itail_mid}
 
 
 def truncated_case(path, source):
@@ -184,7 +183,7 @@ def make(folder):
                            "vref_slow": {"damping": 5.0}}.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = vrefstep_case(folder / name / "vrefstep.raw", **keywords)
-    for name, keywords in {"tail_ratio": {}, "tail_same_clock": {"slow": 20e6}}.items():
+    for name, keywords in {"tail_ratio": {}, "tail_same_clock": {"slow": 20e6}, "tail_mid_clock": {"mid": 5e6}}.items():
         (folder / name).mkdir(exist_ok=True)
         expected[name] = tail_case(folder / name, **keywords)
     (folder / "truncated").mkdir(exist_ok=True)

@@ -3,11 +3,13 @@
 Housebias is analog IP on SKY130: a fully differential switched-capacitor gain-of-2 stage
 (flip-around, Cs = Cf = 0.5 pF a side) for the power and thermal telemetry ADC of a processor
 die. Its telescopic OTA takes its tail current from a switched-capacitor current reference,
-Itail = 16 C1 Fclk Vref (C1 = 1 pF, Vref = 0.5 V: by this formula 160 uA at 20 MS/s and 40 uA
-at 5 MS/s), and its input pair runs at gm/ID = 20 V^-1, so slew rate and GBW follow the sample
+Itail = 16 C1 Fclk Vref (C1 = 1 pF, Vref = 0.5 V: by this formula 160, 80 and 40 uA at 20, 10
+and 5 MS/s), and its input pair runs at gm/ID = 20 V^-1, so slew rate and GBW follow the sample
 clock and the MIM capacitors' process: an amplify phase holds the same number of time constants at
-20 and 5 MS/s. It must settle to 0.1% at both speeds at every corner (1.62-1.98 V, -40 to 85 C)
-and in mismatch. The stage is hand-written SPICE at transistor level; its core (the OTA, the CMFB
+every speed. It must settle to 0.1% at 20 and 5 MS/s at every corner (1.62-1.98 V, -40 to 85 C)
+and in mismatch, and at the third speed, 10 MS/s, at every corner. A two-bit speed code (SPD1 SPD0:
+1 0 for 20 MS/s, 0 1 for 10 MS/s, 0 0 for 5 MS/s, 1 1 taken as 20 MS/s) retunes only the
+reference's RC filter. The stage is hand-written SPICE at transistor level; its core (the OTA, the CMFB
 and the cascode bias generator) is drawn in Magic from the kit's device generators, and every
 stage bench simulates the core's C-only extraction. A real-number model fitted from transistor
 runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a datasheet
@@ -16,14 +18,14 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 ## Block diagram
 
 ```
-            VREF  CLKB (free-running)   SPD
+            VREF  CLKB (free-running)   SPD1,SPD0
               |     |                    |
               |  [hb_nov]--PB1,PB2       |
               v     v                    v
           +--------------------------------+  IREF 10 uA @20MS/s  +-----------+
           | hb_scref: 2 arms of C1/2, C2,  |--------------------->| hb_cbias  |--VBT,VBN,VBP
           | 2-stage Miller error amp, MR,  |                      | replicas  |--VBPL, VCMI
-          | start-up, RC filter (SPD), MO  |                      +-----------+
+          | start-up, RC filter (SPD1/0),MO|                      +-----------+
           +--------------------------------+                            |
    CLK--[hb_nov]--P1,P1E,P2 (+bar)                                       v
               |                        +-----------+  OUTP/OUTN  +-----------+
@@ -35,7 +37,7 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 
 | block | file | what it is |
 |---|---|---|
-| hb_scref | design/hb_scref.spice | SC current reference: two 0.5 pF arms, C2 = 2 pF, two-stage Miller error amplifier on its own bias, MR/MO in weak inversion, a start-up landed by the bias clock, res_high_po filter retuned by SPD |
+| hb_scref | design/hb_scref.spice | SC current reference: two 0.5 pF arms, C2 = 2 pF, two-stage Miller error amplifier on its own bias, MR/MO in weak inversion, a start-up landed by the bias clock, res_high_po filter retuned by SPD1 and SPD0 |
 | hb_cbias | design/hb_cbias.spice | cascode bias generator: every OTA bias from IREF (tail = 16 IREF), VBPL replica for the CMFB, VCMI |
 | hb_ota | design/hb_ota.spice | telescopic OTA, NMOS pair at gm/ID = 20, tail source on its own pin VSST |
 | hb_cmfb | design/hb_cmfb.spice | SC common-mode feedback, Cc = 100 fF, Cr = 25 fF, plain TGs |
@@ -55,7 +57,7 @@ lies under every final current. From there a 37 fF capacitor charged to VDD is s
 Miller node once a bias clock period, so MR grows by e in about ten periods at every speed, while
 the first stage sees X on both inputs. The hold lets go once X is within n Ut ln12 (70-110 mV) of
 VREF. Since X lags MR by 2.5 clock periods at every speed, the clock sets where MR lands. No preset
-current and no setting of SPD enters the start-up.
+current and no setting of the speed code enters the start-up.
 
 ## Results
 
@@ -190,9 +192,11 @@ count outside is printed as model.fit_outside and judged by the project row mode
 
 The command bench `model` runs, at every corner, the loop deck (a short transient of the reference
 for the bias, the loaded OTA's transfer sweep and the loop's AC) and the model's 4096-sample sine
-record (sfdr_db). At tt it also runs the settle deck and the speed_change deck, and compares the
-model's time to 0.1% with the transistors' (t_settle_error_pct). Away from tt the load and the
-lag come from model/params_tt.txt, which `make model-params` generates from the bench at tt.
+record (sfdr_db). At tt it also runs the settle deck at the run's clock (20 or 10 MS/s), and
+compares the model's time to 0.1% with the transistors' (t_settle_error_pct); at tt and 20 MS/s
+it runs the speed_change deck too (20 to 5, 20 and 10 MS/s and back), whose lags the model takes
+per speed. Elsewhere the load and the lags come from model/params_tt.txt, which
+`make model-params` generates from the bench at tt and 20 MS/s.
 
 Outside CI, `make harmonics` runs a 64-sample coherent sine record of the stage at tt (0.38 V peak
 differential output, 5 cycles, extracted core with the other blocks schematic) and the model on the
@@ -202,25 +206,27 @@ gave HD3 = -100.4 dBc and the model -101.9 dBc; HD2 was -125.1 dBc on the transi
 
 ## Mode logic
 
-logic/hb_ctrl.sv sets SPD from the ADC's speed request and raises READY once the bias has
-settled. It is clocked by CLKB.
+logic/hb_ctrl.sv sets the speed code from the ADC's speed request and raises READY once the bias
+has settled. It is clocked by CLKB.
 
 | port | dir | role |
 |---|---|---|
 | clk | in | CLKB |
 | rst_n | in | asynchronous reset, released on a clock edge |
-| fast_req | in | speed request (1 = 20 MS/s), through a two-flop synchroniser |
-| spd | out | to the SPD pin |
+| speed_req[1:0] | in | speed request (1 0 = 20 MS/s, 0 1 = 10 MS/s, 0 0 = 5 MS/s), both bits through one two-flop synchroniser |
+| spd1, spd0 | out | to the SPD1 and SPD0 pins; a request of 1 1 is driven as 1 0 |
 | ready | out | high after the start-up count; low from reset and from every change of the request |
 
-The ADC changes fast_req, waits for READY low and then changes CLK and CLKB within 16 cycles.
-READY falls on the first synchronised edge of the changed request, SPD moves one edge later, and
-the count of 516 cycles at 20 MS/s or 141 at 5 MS/s (16 handover cycles plus 25 us, against the
-worst start-up of 14.95 us in the signoff run) runs from there. The command bench `ctrl` runs a self-checking
-testbench of hb_ctrl around the model through reset, both speeds and every change, with the
-clocks handed over at 0 and at 16 cycles after READY falls, and a reset test; `ctrl_flow` takes
-hb_ctrl through the stock OpenROAD flow on sky130hd (flow/ctrl) with the slow and fast corners
-and a 5% derate.
+The ADC changes speed_req, waits for READY low and then changes CLK and CLKB within 16 cycles.
+READY falls on the first synchronised edge of the changed request, and the speed code moves one
+edge later, on a code seen on two edges in a row, since the two request bits can leave the
+synchroniser one edge apart. The count of 516, 266 or 141 cycles at 20, 10 or 5 MS/s (16 handover
+cycles plus 25 us, against the start-up limit of 20 us) runs from there. A change between 1 0 and
+1 1 is no change of speed, and READY stays high. The command bench `ctrl` runs a self-checking
+testbench of hb_ctrl around the model through reset, the three speeds, all six changes with the
+clocks handed over at 0 and at 16 cycles after READY falls, a change of both bits on one edge and
+the reserved code, and a reset test; `ctrl_flow` takes hb_ctrl through the stock OpenROAD flow on
+sky130hd (flow/ctrl) with the slow and fast corners and a 5% derate.
 
 ## Commands
 

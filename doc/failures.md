@@ -367,6 +367,27 @@ run or bench that showed them.
   first stage's offset alone (a boost through Cc, or a landing that drains the ramp's charge in O1
   before release).
 
+### hb_scref: the output filter short of its loss at 2 Fclk
+- What: scref_loop's filter figures (VG to VGF in its AC copy, schematic), first printed with the
+  third speed, read 24.3 dB at 10 MHz at tt, 5 MS/s against 36, the response flat at 7-10 dB from
+  0.3 to 1 MHz; and 36.9 dB at 40 MHz at tt, 20 MS/s, with a time constant of 0.28 us against the
+  0.36 planned (35.6 dB at ff_cold).
+- Cause: CF2 came in through a PMOS switch with its body at VDD and its source at VGF, which sits
+  at 0.80 V at tt, 5 MS/s: 1 V under its body, it barely conducted, some 0.3 Mohm in series with
+  3.6 pF. At 20 MS/s, CF1 had been sized with MO's gate taken as 1.2 pF.
+- Attempt 1: NMOS switches driven by a decode of SPD1 and SPD0 (an inverter and a NOR), CF3 of
+  1.2 pF at 10 and 5 MS/s and CF2 of 2.4 pF at 5 MS/s: 38.0 and 38.5 dB at tt, 10 and 5 MS/s;
+  20 MS/s as before.
+- Attempt 2: CF1 from 12 to 16.5 um, CF3 and CF2 at 1.2 and 2.5 pF: 37.5, 37.1 and 37.0 dB at
+  ff_cold, 20, 10 and 5 MS/s, but release_ratio at ff_cold, 20 MS/s rose from 1.157 (CF1 of
+  12 um, the run otherwise alike) to 1.200. The filter's capacitors hang on VG while the start-up
+  holds, and the crossing ss, -40 C, 1.98 V, res and cap high read 1.198 with a 10 ns ramp before.
+- Fix: the time constant raised through RF (0.32 Mohm, shorted while the start-up holds), and CF1,
+  CF3 and CF2 (15.3, 23.9 and 33.8 um) sized so that VG carries while held what CF1 of 12 um and
+  CF2 of 3.6 pF gave it. scref_loop, schematic: filter_tau_us 1.449 at tt, 5 MS/s; filter_loss_db
+  37.5 and 37.1 dB at ff_cold, 20 and 10 MS/s, 39.1 at tt, 5 MS/s; release_ratio 1.164 at ff_cold,
+  20 MS/s (1.152 before).
+
 ### Layouts of hb_ota, hb_cmfb and hb_cbias
 - hb_ota: LVS left the tail's drain on its own net (a via2 missing on the TAIL strap); ring
   corners broke contact and metal 1 spacing where the generator put contacts on four sides (now
@@ -554,6 +575,18 @@ run or bench that showed them.
   budget. What remains is the creep itself, a property of the reference's start-up; three attempts
   on it are recorded under hb_scref (slow creep after the start-up hold lets go), none kept.
 
+### loop: the transfer sweep past the output's clipping
+- What: the loop deck took 137 s alone at tt, 20 MS/s, 84 s of it the reference copy's transient
+  and 52 s the two DC sweeps of the loaded OTA's transfer (4 uV steps to +-1 mV); it runs twelve
+  times in the signoff run and five more times in the model bench.
+- Cause: past the output's clipping, from about 0.4 mV of input, most points needed gmin stepping:
+  19 of each half's 24 s. Raising itl2 to 400 did not help, nor did a smaller gmin.
+- Fix: 4 uV steps to +-0.4 mV (within 0.65 V of output at every corner but ss_hot, where the model
+  reads its table to 0.65 V from the coarser points), then 20 uV steps to +-1 mV; and the copy's
+  transient at reltol 1e-2 until its start-up hold lets go. At tt, 20 MS/s, two runs side by side:
+  102 s, with pm_deg 83.61 (83.61 before), beta 0.44581 (0.44581) and itail_ua 158.54 (158.58).
+  The model bench at ss_hot, 20 MS/s: sfdr_db 99.28 (99.23), fit_outside 0.
+
 ## Model
 
 ### model: a refused fit was no catch of the planted reference fault
@@ -583,3 +616,28 @@ run or bench that showed them.
   at every point and took four times as long. The model bench keeps the points
   inside +-0.65 V, where the output has not clipped, and stops unless they rise with Vid, reach
   +-0.4 V and leave no gap over 0.05 V.
+
+### model: the block runs at 1.8 V and 20 MS/s at every corner
+- What: the model bench's transistor decks ran at 1.8 V and 20 MS/s whatever the corner or clock
+  asked: the loop deck at ss and ff read the wrong supply, and a run at 10 MS/s would have stayed
+  at 20 MS/s.
+- Cause: the bench wrote the corner's `.param vdd` and `fclk` ahead of the deck's body, whose own
+  `.param vdd=1.8 fclk=20e6` came later; ngspice keeps the last definition.
+- Fix: the corner's values are repeated before `.end`, as signoff does in its own decks, and a
+  test runs ngspice on a probe deck to show it. At ss_hot, 20 MS/s, ugf 82.13 became 81.71 MHz.
+
+### model: a lag from 10 to 20 MS/s read only by rounding
+- What: the lag test refused changes under half the final current, and a change from 10 to 20 MS/s
+  is exactly half of it.
+- Fix: hbflow.measure.lag_time asks for the settled currents to stand in the clocks' ratio within
+  10% instead.
+
+## Mode logic
+
+### hb_ctrl: the two request bits may leave the synchroniser one edge apart
+- What: a variant of hb_ctrl that moved the speed code on the first synchronised change failed
+  the ctrl bench on a change of both bits made while the count ran ("speed moved to 00 with 10
+  requested").
+- Cause: each bit has its own two flops, so a change of both bits can resolve one CLKB edge apart.
+- Fix: the speed code moves only on a code seen on two edges in a row (one more flop pair). The
+  design carried it from the start; the bench keeps the case.
