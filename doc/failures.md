@@ -387,6 +387,14 @@ run or bench that showed them.
   CF2 of 3.6 pF gave it. scref_loop, schematic: filter_tau_us 1.449 at tt, 5 MS/s; filter_loss_db
   37.5 and 37.1 dB at ff_cold, 20 and 10 MS/s, 39.1 at tt, 5 MS/s; release_ratio 1.164 at ff_cold,
   20 MS/s (1.152 before).
+- Open: with the 5 MS/s filter now at its 1.45 us, IREF follows the loop's creep after release more
+  slowly, and the filter's branch loads VG inside the reference loop. make crossings (schematic):
+  startup_us at 5 MS/s at ff, -40 C, 1.62 V, res and cap high reads 16.4, 16.19 and 16.5 us (1 us,
+  10 ns and 100 ns ramps; 13.6, 13.39 and 13.3 before) against the budget's 16, and ref_pm_deg at
+  5 MS/s at ss, -40 C, 1.62 V, res and cap low 59.53 deg (60.76 before) against 60. At the corners
+  every row holds: settle at ss_cold, 5 MS/s gives startup_us 15.4 (`signoff sim ... settle
+  --corner ss_cold --at fclk=5e6`), scref_loop at ss_cold, 5 MS/s 15.2. Both crossings stand in
+  signoff/pending.
 
 ### Layouts of hb_ota, hb_cmfb and hb_cbias
 - hb_ota: LVS left the tail's drain on its own net (a via2 missing on the TAIL strap); ring
