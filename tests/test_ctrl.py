@@ -1,8 +1,6 @@
 """hbflow.ctrl and hbflow.ctrl_flow read their tools' output strictly: a missing report or line fails."""
 
 import json
-import shutil
-import subprocess
 
 import pytest
 
@@ -10,7 +8,6 @@ from hbflow import ctrl, ctrl_flow
 
 FIGURES = ctrl.BENCH["figures"]
 FINISH = "logic/tb_ctrl.sv:280: $finish called at 863800000000 (1fs)"
-FAULT = ctrl.ROOT / "tests/faults/hb_ctrl_ready_kept_on_change.patch"
 
 
 def bench_output(*lines):
@@ -38,15 +35,6 @@ def test_bench_output_that_cannot_be_read_fails(text):
 
 def test_reset_output_is_read():
     assert ctrl.parse(bench_output("reset_unknowns = 0", FINISH), ctrl.RESET_BENCH["figures"]) == {"reset_unknowns": 0}
-
-
-def test_planted_fault_applies_to_the_logic(tmp_path):
-    assert FAULT.read_text().startswith("Deliberate test bug")
-    (tmp_path / "logic").mkdir()
-    shutil.copy(ctrl.ROOT / "logic/hb_ctrl.sv", tmp_path / "logic")
-    result = subprocess.run(["patch", "-p1", "--fuzz=0", "--dry-run", "-i", str(FAULT)], cwd=tmp_path, capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
 
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 17.

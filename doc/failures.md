@@ -595,6 +595,15 @@ run or bench that showed them.
   102 s, with pm_deg 83.61 (83.61 before), beta 0.44581 (0.44581) and itail_ua 158.54 (158.58).
   The model bench at ss_hot, 20 MS/s: sfdr_db 99.28 (99.23), fit_outside 0.
 
+### faults: a planted fault whose patch no longer applied
+- What: in the CI run of 2026-12-25 23:17 UTC the spec check passed 36 of 36, and the faults check
+  ended in error: patch hb_scref_cf3_left_out did not apply (1 of 1 hunk failed).
+- Cause: the patch was written against the filter's second sizing and not written again after the
+  third (RF 0.32 Mohm; CF1, CF3 and CF2 at 15.3, 23.9 and 33.8 um), so its context lines no longer
+  matched the file.
+- Fix: the patch written again from the final file; tests/test_faults.py applies every planted
+  patch to a copy of the files it names, without fuzz, and checks its opening statement.
+
 ## Model
 
 ### model: a refused fit was no catch of the planted reference fault
