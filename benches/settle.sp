@@ -73,16 +73,37 @@ Ep2 p2 0 xdut.p2 0 1
 .csparam chunk={max(0.5u,10*tper)}
 .csparam vid={vid}
 .csparam vddv={vdd}
+.csparam mismatch={mc_mm_switch}
 .save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(vdd) i(vdd) v(vdda) i(vdda) i(vvcm) v(xdut.xref.d)
 .tran 0.1n {tstop} 0 {tper/10}
 
 .control
+* A mismatch sample, which the rows read for its settling error and offset alone, is integrated
+* loosely until the start-up hold lets go, as the other stage benches are; the figures of the
+* start-up come from the corners' runs, which keep the bench's tolerances throughout.
 option reltol=$&tolrel chgtol=$&tolchg
+if mismatch gt 0
+  option reltol=1e-2
+  let dhalf = vddv/2
+  let tarm = 2e-6
+  stop when time = $&tarm
+  run
+  stop when v(xdut.xref.d) < $&dhalf
+  resume
+  delete all
+  option reltol=$&tolrel
+  let points = length(time)
+  let tcheck = max(4e-6, time[points - 1] + chunk)
+  stop when time = $&tcheck
+  resume
+else
+  let tcheck = 4e-6
+  stop when time = $&tcheck
+  run
+end
+
 * start-up, until the reference's start-up has released and the tail current's means over its last
 * three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
-let tcheck = 4e-6
-stop when time = $&tcheck
-run
 while tcheck lt tlast
   let points = length(time)
   let tnow = time[points - 1]

@@ -1,4 +1,4 @@
-"""Settling error against output amplitude, from the settle_amp bench's record.
+"""Settling error against output amplitude, from the vrefstep bench's record.
 
 Each held step is read as hbflow.measure reads settle's, at both ends EDGE_GUARD before P2's
 fall, but its error is taken in % of the full-scale step, so that steps of every amplitude share
@@ -9,12 +9,13 @@ import sys
 
 import numpy as np
 
-from .measure import EDGE_GUARD, MeasureError, _plot, held_steps, post, value_at, worst
+from .measure import EDGE_GUARD, MeasureError, _plot, clock_edges, held_steps, post, value_at, vrefstep, worst
 
 FULL_SCALE = 0.4  # V, differential output of the full-scale step
 GAIN = 2.0
 LOWEST, HIGHEST = 0.05, 0.4  # V, the range of output amplitudes the steps must span
 LEAST_STEPS = 5
+SLOWEST_WITH_STEPS = 7.5e6  # Hz: the bench steps the amplitudes at 20 and 10 MS/s, not at 5 MS/s
 
 
 def step_errors(plot):
@@ -34,8 +35,8 @@ def step_errors(plot):
     return results
 
 
-def amplitude(folder):
-    results = step_errors(_plot(folder, "settle_amp"))
+def amplitude(folder, name="vrefstep"):
+    results = step_errors(_plot(folder, name))
     amplitudes = [value for value, _ in results]
     if len(results) < LEAST_STEPS:
         raise MeasureError(f"{len(results)} steps in the record, expected at least {LEAST_STEPS}")
@@ -53,10 +54,21 @@ def amplitude(folder):
     return figures
 
 
+def with_overshoot(folder):
+    """The vrefstep bench's figures: the overshoot after the Vref step, and at the clocks that step the
+    amplitudes, the settling error of each step."""
+    figures = vrefstep(folder)
+    plot = _plot(folder, "vrefstep")
+    period = float(np.median(np.diff(clock_edges(plot.scale, plot["v(clkb)"]))))
+    if period < 1 / SLOWEST_WITH_STEPS:
+        figures |= amplitude(folder)
+    return figures
+
+
 def main(argv):
     if argv:
         sys.exit("usage: python3 -m hbflow.amplitude  (run folder in $SIGNOFF_DIR)")
-    post("settle_amp", amplitude)
+    post("vrefstep", with_overshoot)
 
 
 if __name__ == "__main__":

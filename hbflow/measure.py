@@ -1,6 +1,6 @@
 """Figures of the Housebias benches, read from their ngspice raw files.
 
-Called as a bench's post (`python3 -m hbflow.measure settle|tail|vrefstep`), in the project's
+Called as a bench's post (`python3 -m hbflow.measure settle|tail`), in the project's
 root, with the run folder in $SIGNOFF_DIR. Each prints its figures as `name = number`. A figure
 that cannot be measured is not printed: the command stops with an error and a non-zero exit, so
 the run fails; no figure is made up or defaulted.
@@ -385,7 +385,7 @@ def lag_time(times, means, t_switch, ratio, settle_windows=10, before_windows=5,
     return float(after_times[k - 1] + fraction * (after_times[k] - after_times[k - 1]) - t_switch)
 
 
-BENCHES = {"settle": settle, "tail": tail, "vrefstep": vrefstep}
+BENCHES = {"settle": settle, "tail": tail}
 
 
 def main(argv):

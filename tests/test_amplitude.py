@@ -1,4 +1,4 @@
-"""hbflow.amplitude against synthetic settle_amp records of known figures, built here."""
+"""hbflow.amplitude against synthetic vrefstep records of known figures, built here."""
 
 import os
 import subprocess
@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import make_cases
 from hbflow import amplitude, measure, raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +28,7 @@ def ramp(t, start):
 
 
 def record(folder, amplitudes=AMPLITUDES, taus=None, tau=3e-9, steps_kept=None, inverted=False, kick=0.0):
-    """A settle_amp record: each step holds CLK low for 21 phases and its Vod rises as 1 - exp(-x/tau) from P2's rise.
+    """A vrefstep record of the amplitude steps alone: each step holds CLK low for 21 phases and its Vod rises as 1 - exp(-x/tau) from P2's rise.
 
     taus gives each step its own tau; steps_kept cuts the record after that many steps. With kick
     (V), Vod jumps by kick over the last 0.3 ns before each hold's P2 fall, as the phase-2 switches
@@ -65,8 +66,8 @@ def record(folder, amplitudes=AMPLITUDES, taus=None, tau=3e-9, steps_kept=None, 
     vcm = VDD / 2
     names = ["time", "v(clk)", "v(clkb)", "v(p2)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
     data = np.column_stack([t, clk, clkb, p2, vcm + vin / 2, vcm - vin / 2, vcm + vod / 2, vcm - vod / 2])
-    raw.write(Path(folder) / "settle_amp.raw", "Transient Analysis", names, ["time"] + ["voltage"] * 7, data,
-              title="settle_amp case")
+    raw.write(Path(folder) / "vrefstep.raw", "Transient Analysis", names, ["time"] + ["voltage"] * 7, data,
+              title="vrefstep case")
     return [100 * abs(a) * np.exp(-READ / tau_j) / 0.4 for a, tau_j in zip(amplitudes, taus)]
 
 
@@ -116,21 +117,29 @@ def test_worst_step_is_picked_wherever_it_stands(tmp_path, slow):
     assert got[name] > got["error_a400_pct"]
 
 
-def test_post_prints_the_figures(tmp_path):
-    expected = record(tmp_path)
+def test_the_post_reads_the_overshoot_alone_at_5_ms(tmp_path):
+    expected = make_cases.vrefstep_case(tmp_path / "vrefstep.raw", fclk=5e6)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["error_max_pct"] == pytest.approx(max(expected), rel=0.02)
+    got = figures(done.stdout)
+    assert set(got) == {"overshoot_pct", "step_pct"}
+    assert got["overshoot_pct"] == pytest.approx(expected["overshoot_pct"], abs=1.0)
+
+
+def test_the_post_refuses_a_20_ms_record_without_the_steps(tmp_path):
+    make_cases.vrefstep_case(tmp_path / "vrefstep.raw", fclk=20e6)
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "has no vector" in done.stderr and done.stdout == ""
 
 
 def truncate(folder):
-    path = folder / "settle_amp.raw"
+    path = folder / "vrefstep.raw"
     path.write_bytes(path.read_bytes()[: int(path.stat().st_size * 0.6)])
 
 
 @pytest.mark.parametrize("spoil, message", [
     (truncate, "truncated"),
-    (lambda folder: (folder / "settle_amp.raw").unlink(), "cannot be read"),
+    (lambda folder: (folder / "vrefstep.raw").unlink(), "cannot be read"),
 ])
 def test_a_spoilt_or_missing_record_fails(tmp_path, spoil, message):
     record(tmp_path)

@@ -14,8 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_post(bench, folder):
-    """The post as signoff calls it: python3 -m hbflow.measure BENCH with $SIGNOFF_DIR."""
-    return subprocess.run([sys.executable, "-m", "hbflow.measure", bench], cwd=ROOT, capture_output=True, text=True,
+    """The post as signoff calls it, with $SIGNOFF_DIR: python3 -m hbflow.measure BENCH, or for vrefstep,
+    whose post also reads the amplitude steps, python3 -m hbflow.amplitude."""
+    command = ["-m", "hbflow.amplitude"] if bench == "vrefstep" else ["-m", "hbflow.measure", bench]
+    return subprocess.run([sys.executable, *command], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 

@@ -1,164 +1,0 @@
-settle_amp: settling error of steps from reset to every output amplitude
-.param vdd=1.8 fclk=20e6
-.param tper={1/fclk}
-.param tedge=0.1n
-
-* The steps start once the tail current has settled (see the control block), and by 30 us plus
-* ten periods at the latest, so that a start-up that misses still gives the steps. The seven steps
-* take 78 periods.
-.param tlast={30u+11*tper}
-.param tstop={tlast+90*tper}
-
-.include design/hb_switches.spice
-.include design/housebias.spice
-.include benches/clock_buffer.spice
-
-* supplies
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Vddc vddc 0 pwl(0 0 1u {vdd})
-Vsst vsst 0 0
-Vspd1 spd1 0 pwl(0 0 1u {fclk > 15e6 ? vdd : 0})
-Vspd0 spd0 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd : 0})
-
-* common mode and reference
-* VCM from the ADC's buffer (200 ohm) with 10 pF at the pin, VREF from a 10 kohm tap with 2 pF.
-Vvcm vcms 0 pwl(0 0 1u {vdd/2})
-Rvcm vcms vcm 200
-Cvcm vcm 0 10p
-Vref vrefs 0 pwl(0 0 1u 0.5)
-Rref vrefs vref 10k
-Cref vref 0 2p
-
-* clocks
-* Logic-level sources through the ADC's clock buffers, each on 20 fF of route. CLK is gated low
-* (en = 0) for 20 phases after each step cycle's sampling phase, while CLKB runs on.
-Vck cku 0 pulse(0 1 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Ven en 0 dc 1
-Bclkb clkbl 0 v=v(cku)*v(vddc)
-Bclk clkl 0 v=v(cku)*v(en)*v(vddc)
-xbufb clkbl clkb vddc 0 bench_clock_buffer
-xbuf clkl clk vddc 0 bench_clock_buffer
-Cclkb clkb 0 20f
-Cclk clk 0 20f
-
-* input
-* The driving stage's 200 ohm a side; the steps are set from the control block.
-Vip inps vcms dc 0
-Vin inns vcms dc 0
-Rip inps inp 200
-Rin inns inn 200
-
-xdut inp inn outp outn vcm vref clk clkb spd1 spd0 vdda vsst vdd 0 housebias
-
-* next-stage load
-Clp outp 0 0.5p
-Cln outn 0 0.5p
-
-Ep2 p2 0 xdut.p2 0 1
-
-* tolerances as in the settle bench
-.param tolrel=3e-3 tolchg=3e-15
-.csparam tolrel={tolrel}
-.csparam tolchg={tolchg}
-.options method=gear vntol=1e-6 abstol=1e-12 klu
-.csparam tper={tper}
-.csparam tlast={tlast}
-.csparam chunk={max(0.5u,10*tper)}
-.csparam vddv={vdd}
-.save v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(xdut.xref.d)
-.tran 0.1n {tstop} 0 {tper/10}
-
-.control
-* Loose integration until the start-up hold lets go: no figure of this bench is read before it,
-* and the settled tail is integrated at the bench's own tolerances.
-option reltol=1e-2 chgtol=$&tolchg
-let dhalf = vddv/2
-let tarm = 2e-6
-stop when time = $&tarm
-run
-stop when v(xdut.xref.d) < $&dhalf
-resume
-delete all
-option reltol=$&tolrel
-* start-up, until the reference's start-up has released and the tail current's means over its last
-* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other
-let points = length(time)
-let tcheck = max(4e-6, time[points - 1] + chunk)
-stop when time = $&tcheck
-resume
-while tcheck lt tlast
-  let points = length(time)
-  let tnow = time[points - 1]
-  let ta = tnow - 3*chunk
-  let tb = tnow - 2*chunk
-  let tc = tnow - chunk
-  meas tran mean1 avg i(vsst) from=$&ta to=$&tb > /dev/null
-  meas tran mean2 avg i(vsst) from=$&tb to=$&tc > /dev/null
-  meas tran mean3 avg i(vsst) from=$&tc to=$&tnow > /dev/null
-  meas tran held find v(xdut.xref.d) at=$&tc > /dev/null
-  let means = vector(3)
-  let means[0] = mean1
-  let means[1] = mean2
-  let means[2] = mean3
-  let spread = vecmax(means) - vecmin(means)
-  if held lt vddv/2 and spread lt 1e-3*abs(mean3)
-    break
-  end
-  let tcheck = tcheck + chunk
-  stop when time = $&tcheck
-  resume
-end
-
-* steps
-* Differential output amplitudes (V) in order of the steps. They lie 0.05 V apart up to 0.3 V,
-* fine enough to find a switch that conducts poorly over a tenth of a volt of one output's swing,
-* as the CMFB's top-plate gates once did at ss_cold. The signs alternate, so that both polarities
-* appear and each step follows the held output of the other sign. The negative ones stand in
-* parentheses because compose reads "0.05 -0.1" as one difference.
-compose amplitudes values 0.05 (-0.1) 0.15 (-0.2) 0.25 (-0.3) 0.4
-let count = length(amplitudes)
-let tstep = (floor(tcheck/tper) + 2)*tper
-let stop1 = tstep - 0.3*tper
-stop when time = $&stop1
-resume
-option reltol=1e-4 vntol=1e-7
-
-* Each step cycle takes 11 periods: its input is set a quarter period before its sampling phase
-* (the next step's inside the hold), and CLK is held low from its amplify phase for 20 more phases.
-let tset = tstep - 0.25*tper
-stop when time = $&tset
-resume
-let high = amplitudes[0]/4
-let low = -amplitudes[0]/4
-alter vip dc = $&high
-alter vin dc = $&low
-let j = 0
-while j lt count
-  let base = tstep + 11*j*tper
-  let thold = base + 0.75*tper
-  stop when time = $&thold
-  resume
-  alter ven dc = 0
-  if j lt count - 1
-    let tset = base + 5*tper
-    stop when time = $&tset
-    resume
-    let next = j + 1
-    let high = amplitudes[next]/4
-    let low = -amplitudes[next]/4
-    alter vip dc = $&high
-    alter vin dc = $&low
-  end
-  let trelease = base + 10.75*tper
-  stop when time = $&trelease
-  resume
-  alter ven dc = 1
-  let j = j + 1
-end
-let tend = tstep + (11*count + 0.25)*tper
-stop when time = $&tend
-resume
-write settle_amp.raw v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(xdut.xref.d)
-.endc
-.end

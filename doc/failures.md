@@ -579,6 +579,23 @@ run or bench that showed them.
 - Attempt 4: CLK held high through the warm-up: 0.82 of the warm-up's time (0.52 with bypass),
   but startup_us must be taken with both clocks running. CLK held low from power-on leaves the
   OTA's summing nodes unreset at 0 V and the tail at 0.16 uA at 6 us.
+- Attempt 5 (kept): the mismatch samples, which the rows read for their settling error and
+  offset alone, integrated at reltol 1e-2 until the start-up hold lets go, the corners' runs
+  unchanged; the deck reads the kit's mismatch switch. Two samples at tt, 20 MS/s, side by side
+  with two more runs: 234 and 243 s against 267 and 278 s (the typical run 246 against 255 s),
+  error_pct 0.0021496 and 0.0017289% against 0.0021508 and 0.0017299%, offset_mv -1.3099 and
+  -1.8391 against -1.3099 and -1.8391, itail_ua 157.47 and 157.36 against 157.46 and 157.35.
+- Attempt 6 (kept): bench settle_amp folded into vrefstep, whose warm-up then serves the seven
+  amplitude steps at 20 and 10 MS/s ahead of the Vref step, with CLK and CLKB through their own
+  buffers as in settle. At tt, 20 MS/s, side by side with other runs: 502 s against 285 s of
+  vrefstep and 363 s of settle_amp, overshoot_pct 0.329 against 0.334 and step_pct 4.853 against
+  4.732 (the tail has settled for 6 us longer before the step), error_max_pct 0.001597 against
+  0.001610. At ss_cold, 20 MS/s: overshoot_pct 0.271 and error_max_pct 0.002780 (0.287 and
+  0.002778 in the last sign-off run). At ff_hot, 5 MS/s, where the deck has no amplitude steps
+  (115 s): overshoot_pct 0.522 against 0.076 from the former deck on the same design, since the
+  warm-up's three 2 us chunks agreed at 17.0 us instead of 23.2 us, on the tail's last slow
+  approach 0.12% under the current that the former run stepped from; both lie far under the
+  limit of 20%.
 - Outcome: the deck's numerics give no cut that keeps its figures, and the run stays over its
   budget. What remains is the creep itself, a property of the reference's start-up; three attempts
   on it are recorded under hb_scref (slow creep after the start-up hold lets go), none kept.
