@@ -1,23 +1,106 @@
-"""The README's table of results, written from a signoff run's values.
-
-    python3 -m hbflow.results build/signoff/housebias [README.md]
-
-reads spec/values.csv (every value of every row, with where it was measured and its netlist) and
-report.json (the verdict, each row's status and the run's date) from the run folder, and prints
-the table, or with README.md rewrites the part of that file between the lines
-`<!-- results: begin -->` and `<!-- results: end -->`. A row with no value says so; nothing is
-filled in by hand.
-"""
+"""The README's table of results from a sign-off run, and the readers of a run that it shares with the datasheet."""
 
 import csv
 import datetime
+import functools
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+
+class RunError(ValueError):
+    """A file of a run that is missing or cannot be read."""
+
+
+def read_values(path):
+    """The records of a values.csv by row, each with its value as a float and its place read."""
+    header = ["row", "where", "value", "unit", "netlist"]
+    if not Path(path).is_file():
+        raise RunError(f"{path}: the run's values.csv is missing")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream, strict=True)
+        try:
+            if next(reader, None) != header:
+                raise RunError(f"{path}: line 1 is not the header {','.join(header)}")
+            for fields in reader:
+                record = dict(zip(header, fields))
+                if len(fields) != len(header) or not (record["row"] and record["where"] and _finite(record["value"])):
+                    raise RunError(f"{path}: line {reader.line_num} is not a row, a place, a number, a unit "
+                                   f"and a netlist: {fields!r}")
+                values.setdefault(record["row"], []).append(dict(record, value=float(record["value"]),
+                                                                 place=place(record["where"])))
+        except csv.Error as error:
+            raise RunError(f"{path}: line {reader.line_num}: {error}") from None
+    if not values:
+        raise RunError(f"{path}: holds no records")
+    return values
+
+
+def read_report(path):
+    if not Path(path).is_file():
+        raise RunError(f"{path}: the run's report.json is missing")
+    try:
+        report = json.loads(Path(path).read_text())
+        report["checks"]["spec"]["items"], report["verdict"], report["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RunError(f"{path}: not a sign-off report with a verdict, figures and spec items ({error})") from None
+    return report
+
+
+def _finite(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def place(where):
+    """A values.csv place such as 'tt fclk=20000000.0 temp=-40 sample 3' or 'tt fclk=20000000.0, sigma
+    of 30 samples', with the name of its run folder; a place of words has no corner."""
+    head, _, statistic = where.partition(", ")
+    found = {"where": where, "corner": None, "settings": {}, "sample": None, "statistic": statistic or None,
+             "folder": head.replace(" ", "_").replace("=", "_")}
+    words = head.split()
+    if not words or words[0] == "the":
+        return found
+    found["corner"], rest = words[0], words[1:]
+    try:
+        while rest:
+            word = rest.pop(0)
+            key, _, value = word.partition("=")
+            if word == "sample" and rest:
+                found["sample"] = int(rest.pop(0))
+            elif value and _finite(value):
+                found["settings"][key] = value
+            else:
+                raise ValueError
+    except ValueError:
+        raise RunError(f"cannot read the place {where!r}") from None
+    return found
+
+
+def fclk(place):
+    return float(place["settings"].get("fclk", 0))
+
+
+def clock_text(place):
+    return f"{fclk(place) / 1e6:g} MS/s" if "fclk" in place["settings"] else ""
+
+
+@functools.cache
+def netlist(folder):
+    """The netlist of a run folder by its cells.spice, the extracted layout or the schematic, and the blocks extracted."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise RunError(f"{folder}: the run's cells.spice is missing, so its netlists are unknown")
+    drawn = tuple(extracted(cells))
+    return ("extracted layout" if drawn else "schematic"), drawn
 
 
 def entries(config, table="spec"):
@@ -76,7 +159,7 @@ def _source(folder, figure, fallback):
     if bench == "ctrl_flow":
         return "hb_ctrl after the OpenROAD flow"
     for cells in sorted((Path(folder) / "spec" / bench).glob("*/cells.spice")):
-        drawn = extracted(cells)
+        drawn = netlist(cells.parent)[1]
         netlists = "extracted " + " ".join(drawn) + ", schematic others" if drawn else "schematic"
         return f"model, fitted from the {netlists}" if bench == "model" else netlists
     return fallback
@@ -103,12 +186,6 @@ def _limit(entry):
     return " ".join(limits(entry))
 
 
-def _clock_first(where):
-    """Sort key of a place: its clock, fastest first, then the place's text."""
-    clock = float(where.split("fclk=")[1].split()[0]) if "fclk=" in where else 0.0
-    return (-clock, where)
-
-
 def _margin(row, value):
     bar = margin(row, value)
     return 0.0 if bar is None else bar
@@ -116,16 +193,13 @@ def _margin(row, value):
 
 def table(folder, config="signoff/housebias.toml"):
     folder = Path(folder)
-    values = {}
-    with open(folder / "spec" / "values.csv", newline="") as stream:
-        for record in csv.DictReader(stream):
-            values.setdefault(record["row"], []).append(record)
-    report = json.loads((folder / "report.json").read_text())
-    # The netlist kind of the whole run, for rows that signoff left without values.csv records.
+    values = read_values(folder / "spec" / "values.csv")
+    report = read_report(folder / "report.json")
+    # netlist of rows without records
     kinds = {record["netlist"] for records in values.values() for record in records}
     run_source = kinds.pop() if len(kinds) == 1 else "not recorded"
     lines = [f"From `signoff run signoff/housebias.toml` of {stamp(folder / 'report.json')}, verdict "
-             f"{report.get('verdict', 'unknown')}. Worst value over the row's corners and samples, and the run "
+             f"{report['verdict']}. Worst value over the row's corners and samples, and the run "
              "(bench at corner and clock) that gave it. The source names the netlists that the row's bench "
              "simulated with the kit's SKY130 models in ngspice: the C-only extraction of the drawn blocks "
              "and the schematic of the others. Generated by `python3 -m hbflow.results`.",
@@ -137,10 +211,10 @@ def table(folder, config="signoff/housebias.toml"):
         found = values.get(name, [])
         logged = _printed(folder, row["figure"]) if not found and "." in row["figure"] else {}
         if found:
-            worst = min(found, key=lambda record: _margin(row, float(record["value"])))
-            value, where = f"{float(worst['value']):.4g}", f"{row['figure'].split('.')[0]} at {worst['where']}"
+            worst = min(found, key=lambda record: _margin(row, record["value"]))
+            value, where = f"{worst['value']:.4g}", f"{row['figure'].split('.')[0]} at {worst['where']}"
             source = _source(folder, row["figure"], worst["netlist"])
-            status = "met" if _margin(row, float(worst["value"])) >= 0 else "missed"
+            status = "met" if _margin(row, worst["value"]) >= 0 else "missed"
             if "min" not in row and "max" not in row:
                 status = "reported"
             if len(found) > 1:
@@ -157,15 +231,17 @@ def table(folder, config="signoff/housebias.toml"):
                     status = "missed; " + status
             else:
                 value, where, source, status = "none", "no value (see signoff/pending)", "", "not measured"
-        typical = [(record["where"], float(record["value"])) for record in found
-                   if record["where"].split(" ")[0] == "tt" and "sample" not in record["where"]]
+        typical = [(record["place"], record["value"]) for record in found if record["place"]["corner"] == "tt"
+                   and record["place"]["sample"] is None and not record["place"]["statistic"]]
         if not found:
-            typical = [(where, number) for where, number in logged.items() if where.split(" ")[0] == "tt" and number is not None]
-        typical = ", ".join(f"{number:.4g}" + (f" at {float(where.split('fclk=')[1].split()[0]) / 1e6:g} MS/s" if "fclk=" in where and len(typical) > 1 else "")
-                            for where, number in sorted(typical, key=lambda item: _clock_first(item[0]))) or "none"
+            typical = [(place(where), number) for where, number in logged.items()
+                       if where.split(" ")[0] == "tt" and number is not None]
+        typical = sorted(typical, key=lambda item: (-fclk(item[0]), item[0]["where"]))
+        typical = ", ".join(f"{number:.4g}" + (f" at {clock_text(at)}" if len(typical) > 1 and clock_text(at) else "")
+                            for at, number in typical) or "none"
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name} | {row['figure']} | {limit} | {value} | {row.get('unit', '')} | {where} | {typical} | {source} | {status}{stretch} |")
-    figures = report.get("figures", {})
+    figures = report["figures"]
     for goal in entries(config, "goal"):
         name = goal["figure"]
         limit = _limit(goal)
@@ -181,7 +257,10 @@ def table(folder, config="signoff/housebias.toml"):
 def main(argv):
     if not argv or len(argv) > 2:
         sys.exit("usage: python3 -m hbflow.results RUN_FOLDER [README.md]")
-    text = table(argv[0])
+    try:
+        text = table(argv[0])
+    except RunError as error:
+        sys.exit(f"error: {error}")
     if len(argv) == 1:
         print(text)
         return

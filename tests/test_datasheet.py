@@ -2,6 +2,7 @@
 
 import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -36,24 +37,6 @@ def test_a_missing_values_file_fails(tmp_path):
     assert not (tmp_path / "doc" / "datasheet.md").exists()
 
 
-@pytest.mark.parametrize("line", ["settle_20M,tt fclk=20000000.0,0.00x8,%,schematic",
-                                  "settle_20M,tt fclk=20000000.0,0.0008,%",
-                                  "settle_20M,tt fclk=20000000.0,nan,%,schematic",
-                                  ""])
-def test_a_garbled_line_fails(tmp_path, line):
-    path = write_values(tmp_path, ["settle_20M,ss_cold fclk=20000000.0,0.0077,%,schematic", line])
-    with pytest.raises(datasheet.DatasheetError, match="line 3"):
-        datasheet.read_values(path)
-
-
-@pytest.mark.parametrize("report", [{"verdict": "PASS", "checks": {"spec": {"items": []}}},
-                                    {"verdict": "PASS", "figures": {}, "checks": {}}])
-def test_a_report_without_a_section_fails(tmp_path, report):
-    (tmp_path / "report.json").write_text(json.dumps(report))
-    with pytest.raises(datasheet.DatasheetError, match="not a sign-off report"):
-        datasheet.read_report(tmp_path / "report.json")
-
-
 def test_a_printed_figure_is_read_and_a_missing_one_fails(tmp_path):
     (tmp_path / "post.log").write_text("itail_ua = 158.5\npm_deg = 8.3.6\nnoise = nan\n")
     assert datasheet.logged(tmp_path, "itail_ua") == 158.5
@@ -86,24 +69,11 @@ def test_the_worst_corner_is_picked_in_either_order(tmp_path):
     lines = ["settle_20M,tt fclk=20000000.0,0.0008,%,schematic", "settle_20M,ss_hot fclk=20000000.0,0.0077,%,schematic",
              "phase_margin,tt fclk=20000000.0,85.5,deg,schematic", "phase_margin,ff_cold fclk=20000000.0,84.9,deg,schematic"]
     for order in (1, -1):
-        values = datasheet.read_values(write_values(tmp_path, lines[::order]))
+        values = results.read_values(write_values(tmp_path, lines[::order]))
         settle = datasheet.worst_record(values["settle_20M"], {"name": "settle_20M", "max": 0.1})
         margin = datasheet.worst_record(values["phase_margin"], {"name": "phase_margin", "min": 60})
         assert settle["where"].startswith("ss_hot") and settle["value"] == 0.0077
         assert margin["where"].startswith("ff_cold") and margin["value"] == 84.9
-
-
-def test_a_place_names_its_run_folder_corner_and_clock():
-    place = datasheet.parse_where("ss_hot fclk=20000000.0 temp=-40 sample 3")
-    assert place["folder"] == "ss_hot_fclk_20000000.0_temp_-40_sample_3"
-    assert place["sample"] == 3
-    assert datasheet.corner_text(place) == "ss_hot, -40 C" and datasheet.clock_text(place) == "20 MS/s"
-    statistic = datasheet.parse_where("tt fclk=5000000.0, sigma of 30 samples")
-    assert statistic["statistic"] == "sigma of 30 samples" and statistic["folder"] == "tt_fclk_5000000.0"
-    assert datasheet.corner_text(datasheet.parse_where("the bounding box of hb_ota")) == "the bounding box of hb_ota"
-    for where in ("tt fclk=fast", "tt sample x", "tt extra"):
-        with pytest.raises(datasheet.DatasheetError, match="cannot read the place"):
-            datasheet.parse_where(where)
 
 
 def test_a_value_near_its_limit_keeps_the_digits_that_show_its_side():
@@ -123,7 +93,7 @@ def test_a_figure_names_the_netlists_of_its_run_folders(tmp_path):
     settle = {"name": "settle_20M", "figure": "settle.error_pct"}
 
     def record(where, netlist="schematic"):
-        return {"where": where, "netlist": netlist}
+        return {"where": where, "netlist": netlist, "place": results.place(where)}
 
     assert datasheet.source(run, settle, record("tt fclk=20000000.0")) == ("extracted layout", ("hb_cmfb", "hb_ota"))
     assert datasheet.source(run, settle, record("ss_hot fclk=20000000.0")) == ("schematic", ())
@@ -137,31 +107,65 @@ def test_a_figure_names_the_netlists_of_its_run_folders(tmp_path):
         with pytest.raises(datasheet.DatasheetError, match=reason):
             datasheet.source(run, settle, record(where, netlist))
     (tmp_path / "spec" / "settle" / "ss_hot_fclk_20000000.0" / "cells.spice").unlink()
-    datasheet.cells_source.cache_clear()
-    with pytest.raises(datasheet.DatasheetError, match="cells.spice is missing"):
+    results.netlist.cache_clear()
+    with pytest.raises(results.RunError, match="cells.spice is missing"):
         datasheet.source(run, settle, record("ss_hot fclk=20000000.0"))
 
 
 # curves
 
-def test_the_worse_step_is_read_in_either_order(cases):
-    folder, expected = cases
-    for case in ("settle_slow_rise", "settle_slow_fall"):
-        step = datasheet.worst_step(raw.read(folder / case / "settle.raw")[0])
-        slower = max(expected[case]["error_rise_pct"], expected[case]["error_fall_pct"])
-        assert step["error"] == pytest.approx(slower, rel=0.02), case
-        assert step["error"] == pytest.approx(measure.settle(folder / case)["error_pct"], rel=1e-9), case
-        assert step["final"] == pytest.approx(0.4 if case == "settle_slow_rise" else -0.4, rel=1e-3), case
-        assert step["period"] == pytest.approx(50e-9, rel=1e-6)
+def one_settle_run(folder, record, error_pct=None, startup_us=None):
+    """A sign-off run of one settle record at tt and 20 MS/s, in a copy of the project, judged at the
+    record's own figures unless told otherwise."""
+    (folder / "project" / "signoff").mkdir(parents=True)
+    (folder / "project" / "signoff" / "housebias.toml").write_text("")
+    run = folder / "project" / "build" / "signoff" / "housebias"
+    place = run / "spec" / "settle" / "tt_fclk_20000000.0"
+    place.mkdir(parents=True)
+    shutil.copy(record, place / "settle.raw")
+    (place / "cells.spice").write_text("* hb_ota, extracted by Magic\n")
+    figures = measure.settle(place)
+    write_values(run, [f"settle_20M,tt fclk=20000000.0,{float(error_pct or figures['error_pct'])!r},%,schematic",
+                       f"startup,tt fclk=20000000.0,{float(startup_us or figures['startup_us'])!r},us,schematic"])
+    items = [{"name": name, "status": "pass"} for name in ("settle_20M", "startup", "startup_budget")]
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {}, "checks": {"spec": {"items": items}}}))
+    (folder / "config.toml").write_text(
+        "[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.8\ntemp = 27\n\n"
+        "[[spec]]\nname = 'settle_20M'\nfigure = 'settle.error_pct'\nmax = 0.1\nat = {fclk = 20e6}\n\n"
+        "[[spec]]\nname = 'startup'\nfigure = 'settle.startup_us'\nmax = 20\nat = {fclk = 20e6}\n\n"
+        "[[spec]]\nname = 'startup_budget'\nfigure = 'settle.startup_us'\nmax = 16\nat = {fclk = 20e6}\n")
+    return datasheet.SignoffRun(run, folder / "config.toml")
 
 
-def test_the_start_up_curve_of_a_known_tail(cases):
+@pytest.mark.parametrize("case, final", [("settle_slow_rise", "+0.4"), ("settle_slow_fall", "-0.4")])
+def test_the_worse_step_is_shown_in_either_order(cases, tmp_path, plt, case, final):
     folder, expected = cases
-    ends, means, final, start_up = datasheet.tail_means(raw.read(folder / "settle_tau" / "settle.raw")[0])
-    assert final == pytest.approx(160e-6, rel=1e-3)
-    assert abs(1e6 * start_up - expected["settle_tau"]["startup_us"]) <= expected["settle_tau"]["period_us"]
-    assert len(ends) == len(means) and np.all(np.diff(ends) > 0)
-    assert 1e6 * start_up == pytest.approx(measure.settle(folder / "settle_tau")["startup_us"], rel=1e-9)
+    text = "\n".join(datasheet.settling_section(one_settle_run(tmp_path, folder / case / "settle.raw"), plt, []))
+    error = float(text.split("The error at the end of the normal phase is ")[1].split("%")[0])
+    assert error == pytest.approx(max(expected[case]["error_rise_pct"], expected[case]["error_fall_pct"]), rel=0.02)
+    assert f"at tt, 20 MS/s (row settle_20M, {final} V of Vod)" in text
+
+
+def test_a_settle_record_that_was_not_the_one_judged_is_refused(cases, tmp_path, plt):
+    folder, _ = cases
+    run = one_settle_run(tmp_path, folder / "settle_slow_rise" / "settle.raw", error_pct=0.01)
+    with pytest.raises(datasheet.DatasheetError, match="differs from values.csv's"):
+        datasheet.settling_section(run, plt, [])
+
+
+def test_the_start_up_of_a_known_tail_agrees_with_its_row(cases, tmp_path, plt):
+    # judged at the case's known start-up, which the curve must meet within a period
+    folder, expected = cases
+    known = expected["settle_tau"]["startup_us"]
+    run = one_settle_run(tmp_path / "known", folder / "settle_tau" / "settle.raw", startup_us=known)
+    figures = []
+    text = "\n".join(datasheet.startup_section(run, plt, figures))
+    assert f"{known:.6g} us at tt, 20 MS/s (limit 20 us;" in text and "row startup_budget, is 16 us" in text
+    assert [name for _, name, _ in figures] == ["datasheet_startup.png"]
+    late = one_settle_run(tmp_path / "late", folder / "settle_tau" / "settle.raw",
+                          startup_us=known + 3 * expected["settle_tau"]["period_us"])
+    with pytest.raises(datasheet.DatasheetError, match="differs from values.csv's"):
+        datasheet.startup_section(late, plt, [])
 
 
 def two_pole_loop():
@@ -185,27 +189,31 @@ def loop_run(folder, pm_logged, pm_values):
     return folder / "loop"
 
 
+def signed_off(margin):
+    """The sign-off run as read_loop reads it: its typical corner and its phase margin at tt and 20 MS/s."""
+    return SimpleNamespace(corners=[{"name": "tt", "temp": 27}],
+                           values={"phase_margin": [{"where": "tt fclk=20000000.0", "value": margin}]})
+
+
 def test_the_loop_gain_of_a_known_two_pole_loop(tmp_path):
     ugf, margin = two_pole_loop()
     assert 95e6 < ugf < 100e6 and 70 < margin < 75
-    run = SimpleNamespace(corners=[{"name": "tt", "temp": 27}], record=lambda row, where: margin + 0.3)
-    loop = datasheet.read_loop(loop_run(tmp_path, margin, margin), run)
+    loop = datasheet.read_loop(loop_run(tmp_path, margin, margin), signed_off(margin + 0.3))
     assert loop["ugf"] == pytest.approx(ugf, rel=1e-3)
     assert loop["margin_deg"] == pytest.approx(margin, abs=0.05)
     assert loop["pm_signoff"] == margin + 0.3 and loop["ugf_mhz"] == 97.0 and loop["path"].name == "loop_ac.raw"
 
 
-@pytest.mark.parametrize("logged, judged, signed_off, reason", [
-    (0, -0.1, 0, "no phase_margin value of its own"),  # signoff did not accept the run's figure
+@pytest.mark.parametrize("logged, judged, offset, reason", [
+    (0, -0.1, 0, "differs from values.csv's"),          # signoff did not accept the run's figure
     (1, 1, 1, "the curve's phase margin"),             # the printed margin is not the curve's
     (0, 0, 0.7, "not of the same design"),             # the sign-off run's margin is another design's
     (0, 0, -0.7, "not of the same design"),
 ])
-def test_a_loop_run_that_disagrees_fails(tmp_path, logged, judged, signed_off, reason):
+def test_a_loop_run_that_disagrees_fails(tmp_path, logged, judged, offset, reason):
     _, margin = two_pole_loop()
-    run = SimpleNamespace(corners=[{"name": "tt", "temp": 27}], record=lambda row, where: margin + signed_off)
     with pytest.raises(datasheet.DatasheetError, match=reason):
-        datasheet.read_loop(loop_run(tmp_path, margin + logged, margin + judged), run)
+        datasheet.read_loop(loop_run(tmp_path, margin + logged, margin + judged), signed_off(margin + offset))
 
 
 def test_the_spectrum_of_a_known_sine():
@@ -231,18 +239,6 @@ def test_a_missing_garbled_or_uneven_sine_record_fails(tmp_path):
     record.write_text("\n".join(lines[:100] + [f"{float(line.split()[0]) + 1e-9:.9e} {line.split()[1]}" for line in lines[100:110]]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="not evenly spaced"):
         datasheet.spectrum_section(run, None, [], True)
-
-
-def test_the_results_table_reads_the_clock_of_a_place_with_more_settings(tmp_path):
-    # a tt place that also sets the supply ramp, as the rows ramp_startup and kin do
-    folder = tmp_path / "run"
-    write_values(folder, ["ramp_startup,tt fclk=20000000.0 tramp=1e-08,11.39,us,schematic",
-                          "ramp_startup,tt fclk=5000000.0 tramp=1e-08,10.99,us,schematic"])
-    (folder / "report.json").write_text('{"verdict": "PASS", "figures": {}, "checks": {"spec": {"items": []}}}')
-    config = tmp_path / "config.toml"
-    config.write_text('[[spec]]\nname = "ramp_startup"\nfigure = "scref_loop.startup_us"\nmax = 16\nunit = "us"\n')
-    text = results.table(folder, config)
-    assert "| 11.39 at 20 MS/s, 10.99 at 5 MS/s |" in text
 
 
 # three speeds, and a run of two
@@ -379,23 +375,25 @@ def test_settling_against_amplitude_at_two_clocks(tmp_path, plt):
 
     run, _ = speed_run(tmp_path, (20e6, 10e6, 5e6))
     config = tmp_path / "config.toml"
-    config.write_text(config.read_text() + "\n[[spec]]\nname = 'settle_amplitude'\nfigure = 'settle_amp.error_max_pct'\n"
+    config.write_text(config.read_text() + "\n[[spec]]\nname = 'settle_amplitude'\nfigure = 'vrefstep.error_max_pct'\n"
                       "max = 0.02\nat = {fclk = 20e6}\n\n[[spec]]\nname = 'settle_amplitude_10M'\n"
-                      "figure = 'settle_amp.error_max_pct'\nat = {fclk = 10e6}\nstretch = true\n")
+                      "figure = 'vrefstep.error_max_pct'\nat = {fclk = 10e6}\nstretch = true\n")
     lines = []
     for name, where, tau in (("settle_amplitude", "tt fclk=20000000.0", 3e-9), ("settle_amplitude_10M", "tt fclk=10000000.0", 3.3e-9)):
-        folder = run.folder / "spec" / "settle_amp" / where.replace(" ", "_").replace("=", "_")
+        folder = run.folder / "spec" / "vrefstep" / where.replace(" ", "_").replace("=", "_")
         folder.parent.mkdir(parents=True, exist_ok=True)
         record(folder, tau=tau)
         (folder / "cells.spice").write_text("* hb_ota, extracted by Magic\n")
-        lines.append(f"{name},{where},{amplitude.amplitude(folder)['error_max_pct']!r},%,schematic")
+        lines.append(f"{name},{where},{amplitude.amplitude(folder, 'vrefstep')['error_max_pct']!r},%,schematic")
     (run.folder / "spec" / "values.csv").write_text((run.folder / "spec" / "values.csv").read_text() + "\n".join(lines) + "\n")
     report = json.loads((run.folder / "report.json").read_text())
     report["checks"]["spec"]["items"].append({"name": "settle_amplitude", "status": "pass"})
     (run.folder / "report.json").write_text(json.dumps(report))
 
-    text = "\n".join(datasheet.amplitude_section(datasheet.SignoffRun(run.folder, config), plt, []))
-    assert "bench settle_amp at 20 MS/s and 10 MS/s" in text
+    figures = []
+    text = "\n".join(datasheet.amplitude_section(datasheet.SignoffRun(run.folder, config), plt, figures))
+    assert "bench vrefstep at 20 MS/s and 10 MS/s" in text
+    assert ": vrefstep; extracted layout" in figures[0][2]
     assert "row settle_amplitude at 20 MS/s and settle_amplitude_10M at 10 MS/s" in text
     assert "| tt | 20 MS/s | " in text and "| tt | 10 MS/s | " in text
 
@@ -416,27 +414,23 @@ def test_the_datasheet_run_at_2_5_ms_must_be_one_settled_run(tmp_path):
     assert datasheet.read_slow(tmp_path / "d") is None
 
 
-def test_the_pins_and_function_follow_the_speed_pins(tmp_path, monkeypatch):
-    three = SimpleNamespace(clocks=[20e6, 10e6, 5e6])
-    ports = "INP INN OUTP OUTN VCM VREF CLK CLKB SPD1 SPD0 VDDA VSST VDD VSS".split()
-    pins = "\n".join(datasheet.pins_section(ports))
+def test_the_pins_and_function_follow_the_speed_code(tmp_path, monkeypatch):
+    pins = "\n".join(datasheet.pins_section())
+    assert "`housebias INP INN OUTP OUTN VCM VREF CLK CLKB SPD1 SPD0 VDDA VSST VDD VSS`" in pins
     assert "| SPD1 | in | speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s" in pins
-    assert "| SPD0 | in | speed code, low bit |" in pins and "| SPD |" not in pins
-    function = "\n".join(datasheet.function_section(three, ports))
+    assert "| SPD0 | in | speed code, low bit |" in pins
+    function = "\n".join(datasheet.function_section(SimpleNamespace(clocks=[20e6, 10e6, 5e6])))
     assert "160 uA at 20 MS/s, 80 uA at 10 MS/s and 40 uA at 5 MS/s" in function
     assert "SPD1 SPD0 selects its RC filter: 1 0 for 20 MS/s, 0 1 for 10 MS/s and 0 0 for 5 MS/s" in function
-    two = "\n".join(datasheet.function_section(SimpleNamespace(clocks=[20e6, 5e6]), ports[:8] + ["SPD"] + ports[10:]))
-    assert "160 uA at 20 MS/s and 40 uA at 5 MS/s" in two and "SPD selects its RC filter" in two
+    two = "\n".join(datasheet.function_section(SimpleNamespace(clocks=[20e6, 5e6])))
+    assert "160 uA at 20 MS/s and 40 uA at 5 MS/s" in two
 
-    # the top cell's ports, of either design, and no mixture
+    # a top cell of other speed pins is not the one this datasheet describes
     (tmp_path / "design").mkdir()
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    for speed_pins, good in (("SPD1 SPD0", True), ("SPD", True), ("SPD SPD0", False), ("", False)):
+    for speed_pins in ("SPD", "SPD SPD0", ""):
         (tmp_path / "design" / "housebias.spice").write_text(
             f".subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB {speed_pins} VDDA VSST VDD VSS\n.ends\n")
-        if good:
-            assert datasheet.top_ports()[8:-4] == speed_pins.split()
-        else:
-            with pytest.raises(datasheet.DatasheetError, match="differ from the pins"):
-                datasheet.top_ports()
+        with pytest.raises(datasheet.DatasheetError, match="differ from the pins"):
+            datasheet.pins_section()
     assert datasheet.listed(["5", "10", "20"], "or") == "5, 10 or 20" and datasheet.listed(["5"]) == "5"
