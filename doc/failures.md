@@ -596,6 +596,11 @@ run or bench that showed them.
   warm-up's three 2 us chunks agreed at 17.0 us instead of 23.2 us, on the tail's last slow
   approach 0.12% under the current that the former run stepped from; both lie far under the
   limit of 20%.
+- Attempt 7 (scref_loop, not kept): its transient ended once IREF's means over three chunks of
+  0.5 us and ten periods agreed within 0.01%, instead of at 32 us. At tt, 20 MS/s, 133 s against
+  222 s, but iref_ua 9.9276 against 9.9262 uA and settle_us 15.55 against 15.85 us (its 0.1% band
+  is read against a final value known to about 0.02%), and doc/crossings.md would then hold the
+  figures of another bench until `make crossings` ran again.
 - Outcome: the deck's numerics give no cut that keeps its figures, and the run stays over its
   budget. What remains is the creep itself, a property of the reference's start-up; three attempts
   on it are recorded under hb_scref (slow creep after the start-up hold lets go), none kept.
