@@ -3,9 +3,9 @@ Design review
 
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
 review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7), of the start-up from a
-fast supply ramp (S1) and of the third speed's filter (T1), with its failing case, its severity,
+fast supply ramp (S1), of the settling between zero and full scale (A1) and of the third speed's filter (T1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-25 19:14 UTC; its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-26 03:23 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
@@ -213,6 +213,19 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        ratio 0.92-1.15, peak ratio at most 1.35, start-up at most 15.2 us (schematic).
      - Rows ramp_startup (at most 16 us), ramp_release (0.75-1.25) and ramp_peak (at most 2) with a
        10 ns ramp, every corner and both speeds; make crossings with 100 ns and 100 us ramps.
+   * - A1
+     - A step to an output between zero and full scale settled several times worse than the
+       full-scale step: at ss_cold, 20 MS/s, a step to 0.3 V differential ended its amplify phase
+       0.0448% of full scale short of its held value, against 0.0062% for the full-scale step
+       (extracted core). The CMFB's top-plate gates had both devices near threshold for outputs of
+       0.85-0.97 V there, up to 321 kohm.
+     - high
+     - The four top-plate PMOS as pfet_01v8_lvt at 6/0.35 um, at most 9.7 kohm at ss_cold (failure
+       notes). Worst over amplitudes 0.0029% (ff_hot, 20 MS/s) in the signoff run, 0.0028% at
+       ss_cold.
+     - Row settle_amplitude (at most 0.02%, every corner, 20 MS/s) and the reported
+       settle_amplitude_10M: seven steps from reset to 0.05-0.4 V, each with its own hold, in bench
+       vrefstep ahead of its Vref step.
    * - T1
      - The reference's output filter, measured with the third speed (VG to VGF at 2 Fclk, scref_loop,
        schematic): 24.3 dB at tt, 5 MS/s against 36, since the PMOS switch of the 5 MS/s capacitor

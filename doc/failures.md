@@ -367,6 +367,56 @@ run or bench that showed them.
   first stage's offset alone (a boost through Cc, or a landing that drains the ramp's charge in O1
   before release).
 
+### hb_scref: overshoot and creep after the start-up hold lets go (three more attempts, none kept)
+- What: bench scref_loop, schematic, 1 us and 10 ns ramps (`signoff sim signoff/housebias.toml
+  scref_loop --corner CORNER --samples 0 --at fclk=F -j 1`). At tt, 20 MS/s: peak_ratio 1.178 and
+  1.195, release_ratio 1.053 and 1.069, startup_us 11.2 and 11.39, settle_us 15.85 and 15.89. At tt,
+  5 MS/s: peak_ratio 1.065 and 1.067, release_ratio 0.915 and 0.942, startup_us 11.2 and 11.59,
+  settle_us 14.6 and 14.99. At ff, -40 C, 1.62 V, res and cap high, 5 MS/s: startup_us 16.4 and
+  16.19 against 16, settle_us 19.4 and 19.19, peak_ratio 1.139 and 1.123.
+- Cause, read from the nodes of the scref_loop deck's start-up copy (a copy of the deck with those nodes saved): (1) while the ramp runs, O1 averages 42.8 mV above its running value and NC 36.7 mV
+  above VG at tt, 20 MS/s (11.9 and 10.4 mV at the crossing), so 6 mV of O1's excess is left for VG
+  to carry once the ramp stops (1.5 mV at the crossing); (2) at the D edge, XMPKS (8/0.5 um on O1,
+  gate D) takes O1 down by 120 mV in 2 ns, and VG dips 15 mV through RZ before the second stage
+  brings it back; (3) the ramp steps MR by 7-12% a period and the release sees X 2.5 periods late,
+  so MR lands within a step, and at the crossing one more step falls in the period of the release
+  (IREF 1.03 in the last whole period, 1.10 in the next). VG then settles 6 mV under its level
+  before release at tt, 20 MS/s, and 3 mV under its level after that extra step at the crossing, and
+  the loop takes the error back with its own time constant, with the 1.05-1.94 us filter after it at
+  5 MS/s.
+- Attempt 1: RZ 38 to 44 um, so that the ramp's drop across RZ matches O1's excess (the ratio read
+  1.14-1.17 at both points). tt, 20 MS/s: peak_ratio 1.148 and 1.110, startup_us 10.25 and 9.64,
+  settle_us 15.05 and 14.49. tt, 5 MS/s: startup_us 5.8 and 10.39, settle_us 7.4 and 14.99 (the 1 us
+  ramp happened to land at 0.957 with peak 1.012). Crossing: startup_us 16.6 and 16.79, settle_us
+  19.6 and 19.59, peak_ratio 1.188 and 1.174. ref_pm_deg rose 1.2-2.0 deg at the nine points
+  checked, to 61.54 deg at ss, -40 C, 1.62 V, res and cap low, 5 MS/s (59.53 before; AC copy of the
+  same deck). Not kept: the landing's step and the release edge still set the overshoot.
+- Attempt 2: an approach window before the release. A copy of MB against I(MA)/38 (XMBA, XMNCA,
+  XMRKA) stops the ramp's 26 fF coarse part and leaves a 9 fF fine step; the release moved to
+  I(MB) > I(MA)/2. tt, 20 MS/s: peak_ratio 1.240 and 1.211, release_ratio 1.143 and 1.175, settle_us
+  15.8 and 15.39. tt, 5 MS/s: peak_ratio 1.101 and 1.101, startup_us 11.2 and 11.39, settle_us 14.2
+  and 14.59. Crossing: release_ratio 1.117 and 1.157, startup_us 16.4 and 15.99. The window rose
+  only with X at 0.46 V at the crossing, one period before the release, so the fine step never ran.
+  With X lagging 2.5 coarse steps, the window has to fire with X some 30-40% under VREF, a current
+  ratio in the thousands at -40 C; I(MA)/95 (two 20 um devices in series, short transient only)
+  still fired with X at 0.40-0.49 V. Not kept.
+- Attempt 3: attempt 1 with the ramp's capacitor halved (XCP 3 um, 18 fF) and the release at
+  I(MB) > I(MA)/7 (XMNC 0.42/3 um), sized from short transients (I(MA)/4 and /5 released in the same
+  period as /7 at the crossing; /7 released a period earlier at tt, 20 MS/s). The overshoot is gone:
+  peak_ratio 1.063 and 1.069 at tt, 20 MS/s, 1.000 at tt, 5 MS/s, 1.064 and 1.063 at the crossing,
+  1.008-1.060 at ss_cold and ff_hot, 5 MS/s, ss_hot, 20 MS/s and the crossing ss, -40 C, 1.62 V,
+  low, 5 MS/s. But the release comes 1.1-2.3 us later and lands at 0.89-1.02, and the creep stays:
+  settle_us 15.4 and 15.29 (tt, 20 MS/s), 13.0 and 13.59 (tt, 5 MS/s), 21.2 and 21.19 (crossing),
+  20.0 and 19.79 (ss_cold, 5 MS/s; 17.4 and 17.39 before), 18.2 and 18.79 (ff_hot, 5 MS/s; 17.2 and
+  18.59 before), 13.7 and 12.69 (ss_hot, 20 MS/s; 14.5 and 14.79 before), 12.2 and 11.99 (ss, -40 C,
+  1.62 V, low, 5 MS/s; 12.8 and 12.99 before). startup_us 17.4 and 17.39 at the crossing, 16.0 and
+  15.59 at ss_cold, 5 MS/s (15.2 and 15.39 before). Not kept.
+- Outcome: no fix after three attempts; the design is unchanged. What is left after release is a
+  landing error of a few percent, and the loop's time constant, with the output filter's at 5 MS/s,
+  takes it to 1% and 0.1%: a landing that is both fast and within 1% needs the fine step to start
+  from a signal that leads X, not from X. RZ at 44 um alone meets the 60 deg at ss, -40 C, 1.62 V,
+  low, 5 MS/s (61.54 deg), but costs the start-up crossing 0.2 us (16.6 us).
+
 ### hb_scref: the output filter short of its loss at 2 Fclk
 - What: scref_loop's filter figures (VG to VGF in its AC copy, schematic), first printed with the
   third speed, read 24.3 dB at 10 MHz at tt, 5 MS/s against 36, the response flat at 7-10 dB from
