@@ -179,8 +179,8 @@ the two runs). A settle run at tt, 20 MS/s still costs some 220 s alone, most of
 the start-up and the reference loop's creep back from 1.18 times the final tail, about 2.5 us a
 time constant, until three 0.5 us means agree within 0.1%. Device bypass, a looser reltol, CLK
 held through the warm-up and an early end of scref_loop each cut time but move startup_us,
-itail_ua or settle_us by more than the tolerance run's spread, and three attempts on the landing
-of the start-up left the creep as it was. The attempts, with their figures, are in
+itail_ua or settle_us by more than the tolerance run's spread, or take the start-up with CLK
+stopped, and three attempts on the landing of the start-up left the creep as it was. The attempts, with their figures, are in
 doc/failures.md; the run time stands in signoff/pending.
 
 ## Layout
