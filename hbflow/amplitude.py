@@ -35,8 +35,12 @@ def step_errors(plot):
     return results
 
 
-def amplitude(folder, name="vrefstep"):
-    results = step_errors(_plot(folder, name))
+def amplitude(folder):
+    return figures_of(_plot(folder, "vrefstep"))
+
+
+def figures_of(plot):
+    results = step_errors(plot)
     amplitudes = [value for value, _ in results]
     if len(results) < LEAST_STEPS:
         raise MeasureError(f"{len(results)} steps in the record, expected at least {LEAST_STEPS}")
@@ -47,10 +51,10 @@ def amplitude(folder, name="vrefstep"):
         raise MeasureError(f"the steps {amplitudes} V do not span {LOWEST:g} to {HIGHEST:g} V")
     figures = {"error_max_pct": worst([abs(error) for _, error in results], "max")}
     for value, error in results:
-        name = f"error_a{round(1000 * abs(value)):03d}_pct"
-        if name in figures:
-            raise MeasureError(f"two steps of {abs(value):.3f} V: {name} would be printed twice")
-        figures[name] = abs(error)
+        figure = f"error_a{round(1000 * abs(value)):03d}_pct"
+        if figure in figures:
+            raise MeasureError(f"two steps of {abs(value):.3f} V: {figure} would be printed twice")
+        figures[figure] = abs(error)
     return figures
 
 
@@ -61,7 +65,7 @@ def with_overshoot(folder):
     plot = _plot(folder, "vrefstep")
     period = float(np.median(np.diff(clock_edges(plot.scale, plot["v(clkb)"]))))
     if period < 1 / SLOWEST_WITH_STEPS:
-        figures |= amplitude(folder)
+        figures |= figures_of(plot)
     return figures
 
 

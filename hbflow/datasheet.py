@@ -523,7 +523,7 @@ def amplitude_section(run, plt, figures):
     for entry, record in run.records("vrefstep.error_max_pct"):
         place = record["place"]
         folders.append(run.bench_folder("vrefstep", record["where"]))
-        errors = amplitude.amplitude(folders[-1], "vrefstep")
+        errors = amplitude.amplitude(folders[-1])
         agree(errors["error_max_pct"], record["value"], f"vrefstep at {record['where']}: error_max_pct")
         rows[clock_text(place)] = entry
         points[(place["corner"], clock_text(place))] = sorted(

@@ -15,14 +15,8 @@ import pytest
 from hbflow import amplitude, datasheet, measure, model, raw, results
 
 ROOT = Path(__file__).resolve().parents[1]
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def write_values(folder, lines):
-    (folder / "spec").mkdir(parents=True, exist_ok=True)
-    path = folder / "spec" / "values.csv"
-    path.write_text(HEADER + "".join(line + "\n" for line in lines))
-    return path
+HEADER = make_cases.VALUES_HEADER
+write_values = make_cases.values_case
 
 
 # run files
@@ -384,7 +378,7 @@ def test_settling_against_amplitude_at_two_clocks(tmp_path, plt):
         folder.parent.mkdir(parents=True, exist_ok=True)
         record(folder, tau=tau)
         (folder / "cells.spice").write_text("* hb_ota, extracted by Magic\n")
-        lines.append(f"{name},{where},{amplitude.amplitude(folder, 'vrefstep')['error_max_pct']!r},%,schematic")
+        lines.append(f"{name},{where},{amplitude.amplitude(folder)['error_max_pct']!r},%,schematic")
     (run.folder / "spec" / "values.csv").write_text((run.folder / "spec" / "values.csv").read_text() + "\n".join(lines) + "\n")
     report = json.loads((run.folder / "report.json").read_text())
     report["checks"]["spec"]["items"].append({"name": "settle_amplitude", "status": "pass"})

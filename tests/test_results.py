@@ -2,18 +2,12 @@
 
 import json
 
+import make_cases
 import pytest
 
 from hbflow import datasheet, results
 
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def write_values(folder, lines):
-    (folder / "spec").mkdir(parents=True, exist_ok=True)
-    path = folder / "spec" / "values.csv"
-    path.write_text(HEADER + "".join(line + "\n" for line in lines))
-    return path
+write_values = make_cases.values_case
 
 
 @pytest.mark.parametrize("line", ["settle_20M,tt fclk=20000000.0,0.00x8,%,schematic",

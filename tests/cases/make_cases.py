@@ -151,6 +151,17 @@ def tail_case(folder, fast=20e6, mid=10e6, slow=5e6, itail_fast=160e-6, itail_mi
     return {"ratio": itail_fast / itail_slow, "ratio_10": itail_fast / itail_mid}
 
 
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_case(folder, lines):
+    """A run's spec/values.csv holding these lines under its header."""
+    (Path(folder) / "spec").mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / "spec" / "values.csv"
+    path.write_text(VALUES_HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
 def truncated_case(path, source):
     """The first 60% of a whole raw file: a run cut off while writing."""
     blob = Path(source).read_bytes()
