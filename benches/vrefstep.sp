@@ -1,7 +1,7 @@
 vrefstep: settling at every output amplitude, then the tail-current overshoot after a 5% Vref step
 * At 20 and 10 MS/s, seven steps from reset to output amplitudes of 0.05 to 0.4 V come first, each
-* with its own long hold; at 5 MS/s, whose amplify phase is four times that of 20 MS/s, there are
-* none. Then, with ordinary clocking and the input at VCM, VREF steps from 0.500 to 0.525 V once the
+* with its own long hold; at 5 MS/s, where no row reads them, there are none, to spare the run's
+* time. Then, with ordinary clocking and the input at VCM, VREF steps from 0.500 to 0.525 V once the
 * tail current has settled again, and the run goes on until the tail has settled after the step.
 .param vdd=1.8 fclk=20e6
 .param tper={1/fclk}
