@@ -3,7 +3,7 @@ Design review
 
 Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5, the second
 review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7), of the start-up from a
-fast supply ramp (S1), of the settling between zero and full scale (A1) and of the third speed's filter (T1), with its failing case, its severity,
+fast supply ramp (S1) and with a late bias clock (S2), of the settling between zero and full scale (A1) and of the third speed's filter (T1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
 `signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-26 04:49 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
@@ -213,6 +213,12 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        ratio 0.92-1.15, peak ratio at most 1.35, start-up at most 15.2 us (schematic).
      - Rows ramp_startup (at most 16 us), ramp_release (0.75-1.25) and ramp_peak (at most 2) with a
        10 ns ramp, every corner and both speeds; make crossings with 100 ns and 100 us ramps.
+   * - S2
+     - CLKB started after the supply, or resumed after a hold: the bias lands past the start-up
+       limit (ff_hot, 5 MS/s).
+     - medium
+     - No circuit change; README and datasheet require CLKB from the supply ramp's start.
+     - No bench; failure notes.
    * - A1
      - A step to an output between zero and full scale settled several times worse than the
        full-scale step: at ss_cold, 20 MS/s, a step to 0.3 V differential ended its amplify phase

@@ -34,7 +34,9 @@ PIN_ROLES = {
     "VCM": ("in", "signal common mode from the ADC, nominally VDD/2"),
     "VREF": ("in", "0.50 V reference of the current reference; drives a gate only"),
     "CLK": ("in", "sample clock, 50% duty: high is phase 1 (sample and reset), low is phase 2 (amplify); may be gated or held"),
-    "CLKB": ("in", "bias clock: the ungated sample clock at the same frequency, never stopped; a held CLKB lets the bias collapse"),
+    "CLKB": ("in", "bias clock: the ungated sample clock at the same frequency, running from the start of the supply ramp "
+             "and never stopped; a held CLKB lets the bias collapse, and one that starts after the supply is up, or resumes "
+             "after a hold, was seen to take longer than the 20 us start-up limit to land the bias (ff_hot, 5 MS/s)"),
     "SPD1": ("in", "speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s (1 1 is "
              "taken as 20 MS/s); retunes the reference's RC filter only"),
     "SPD0": ("in", "speed code, low bit"),
@@ -321,7 +323,8 @@ def conditions_section(run):
              f"The stage is specified from {min(supplies):g} to {max(supplies):g} V and from {min(temperatures):g} to "
              f"{max(temperatures):g} C, at the processes {', '.join(processes)}, with the sample clock at "
              f"{listed((f'{clock / 1e6:g}' for clock in sorted(run.clocks)), 'or')} MS/s, VREF at {VREF:g} V, VCM at VDD/2 "
-             "and 0.5 pF of next-stage load a side. Each row holds at the corners below, at each speed it names, and the "
+             "and 0.5 pF of next-stage load a side, with CLKB running from the start of the supply ramp. Each row holds at "
+             "the corners below, at each speed it names, and the "
              f"mismatch rows in {', '.join(map(str, samples))} fixed-seed samples at the typical corner.", ""]
             + table(["corner", "process", "VDD (V)", "temperature (C)", "resistors", "capacitors"],
                     ([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",

@@ -48,16 +48,17 @@ runs at each corner, a mode controller (hb_ctrl) with its OpenROAD flow, and a d
 
 ## Start-up
 
-The reference holds its loop from power-on. Until both halves of the error amplifier's bias carry
-current, VG is held at VDD (MR off) and the amplifier's Miller node at VSS. The Miller capacitor is
-charged to VDD directly rather than through its zero resistor, and the bias counts as running only
-once the Miller node is down, so a supply ramp of 10 ns reaches the same power-on state as one of
-100 us. A kick then drives the Miller node, and so VG, until a full copy of MR carries 4 Ib, which
-lies under every final current. From there a 37 fF capacitor charged to VDD is shared with the
-Miller node once a bias clock period, so MR grows by e in about ten periods at every speed, while
-the first stage sees X on both inputs. The hold lets go once X is within n Ut ln12 (70-110 mV) of
-VREF. Since X lags MR by 2.5 clock periods at every speed, the clock sets where MR lands. No preset
-current and no setting of the speed code enters the start-up.
+The reference holds its loop from power-on, with CLKB running from the start of the supply ramp.
+Until both halves of the error amplifier's bias carry current, VG is held at VDD (MR off) and the
+amplifier's Miller node at VSS. The Miller capacitor is charged to VDD directly rather than through
+its zero resistor, and the bias counts as running only once the Miller node is down, so a supply
+ramp of 10 ns reaches the same power-on state as one of 100 us. A kick then drives the Miller node,
+and so VG, until a full copy of MR carries 4 Ib, which lies under every final current. From there a
+37 fF capacitor charged to VDD is shared with the Miller node once a bias clock period, so MR grows
+by e in about ten periods at every speed, while the first stage sees X on both inputs. The hold
+lets go once X is within n Ut ln12 (70-110 mV) of VREF. Since X lags MR by 2.5 clock periods at
+every speed, the clock sets where MR lands. No preset current and no setting of the speed code
+enters the start-up.
 
 ## Results
 
@@ -266,7 +267,7 @@ every configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Pins
 
-    .subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB SPD VDDA VSST VDD VSS
+    .subckt housebias INP INN OUTP OUTN VCM VREF CLK CLKB SPD1 SPD0 VDDA VSST VDD VSS
 
 | pin | role |
 |---|---|
@@ -275,8 +276,9 @@ every configuration's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 | VCM | signal common mode from the ADC, nominally VDD/2 |
 | VREF | 0.50 V from outside; a gate only |
 | CLK | sample clock, 50% duty: high = phase 1 (sample/reset), low = phase 2 (amplify); may be gated or held |
-| CLKB | bias clock: the **ungated** sample clock, never stopped, at the same frequency as CLK. A held CLKB lets the reference's arms go static, the loop shut MR off and the bias collapse; restart then takes the whole start-up (design review R7) |
-| SPD | 1 at 20 MS/s, 0 at 5 MS/s; retunes only the reference's RC filter |
+| CLKB | bias clock: the **ungated** sample clock at the same frequency as CLK, running from the start of the supply ramp and never stopped. A held CLKB lets the reference's arms go static, the loop shut MR off and the bias collapse. The start-up rows hold only so: a CLKB that starts after the supply is up, or resumes after a hold, was seen to take longer than the 20 us start-up limit to land the bias (ff_hot, 5 MS/s; design review R7 and S2) |
+| SPD1 | speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s (1 1 is taken as 20 MS/s); retunes only the reference's RC filter |
+| SPD0 | speed code, low bit |
 | VDDA | OTA supply only; tie to VDD |
 | VSST | source of the OTA tail device only, so I(VSST) is the tail current (design review R3); tie to VSS |
 | VDD, VSS | 1.62-1.98 V; everything else |

@@ -18,7 +18,7 @@ In the order of the top cell's ports: `housebias INP INN OUTP OUTN VCM VREF CLK 
 | VCM | in | signal common mode from the ADC, nominally VDD/2 |
 | VREF | in | 0.50 V reference of the current reference; drives a gate only |
 | CLK | in | sample clock, 50% duty: high is phase 1 (sample and reset), low is phase 2 (amplify); may be gated or held |
-| CLKB | in | bias clock: the ungated sample clock at the same frequency, never stopped; a held CLKB lets the bias collapse |
+| CLKB | in | bias clock: the ungated sample clock at the same frequency, running from the start of the supply ramp and never stopped; a held CLKB lets the bias collapse, and one that starts after the supply is up, or resumes after a hold, was seen to take longer than the 20 us start-up limit to land the bias (ff_hot, 5 MS/s) |
 | SPD1 | in | speed code, high bit: SPD1 SPD0 is 1 0 at 20 MS/s, 0 1 at 10 MS/s and 0 0 at 5 MS/s (1 1 is taken as 20 MS/s); retunes the reference's RC filter only |
 | SPD0 | in | speed code, low bit |
 | VDDA | supply | OTA supply only; tie to VDD |
@@ -28,7 +28,7 @@ In the order of the top cell's ports: `housebias INP INN OUTP OUTN VCM VREF CLK 
 
 ## Operating conditions
 
-The stage is specified from 1.62 to 1.98 V and from -40 to 85 C, at the processes tt, ss, ff, with the sample clock at 5, 10 or 20 MS/s, VREF at 0.5 V, VCM at VDD/2 and 0.5 pF of next-stage load a side. Each row holds at the corners below, at each speed it names, and the mismatch rows in 30 fixed-seed samples at the typical corner.
+The stage is specified from 1.62 to 1.98 V and from -40 to 85 C, at the processes tt, ss, ff, with the sample clock at 5, 10 or 20 MS/s, VREF at 0.5 V, VCM at VDD/2 and 0.5 pF of next-stage load a side, with CLKB running from the start of the supply ramp. Each row holds at the corners below, at each speed it names, and the mismatch rows in 30 fixed-seed samples at the typical corner.
 
 | corner | process | VDD (V) | temperature (C) | resistors | capacitors |
 |---|---|---|---|---|---|

@@ -446,6 +446,24 @@ run or bench that showed them.
   --corner ss_cold --at fclk=5e6`), scref_loop at ss_cold, 5 MS/s 15.2. Both crossings stand in
   signoff/pending.
 
+### hb_scref: a bias clock that starts after the supply is up
+- What: with CLKB starting after the supply was up, the tail current and IREF were seen to land
+  later than the 20 us start-up limit at ff_hot, 5 MS/s, SPD1 SPD0 = 0 0: in a whole-stage deck
+  (a 10 ms supply ramp, CLK and CLKB starting after it, extracted hb_ota, hb_cmfb and hb_cbias with
+  the schematic of the rest) and in hb_scref loaded by hb_cbias (1 us and 1 ms supply ramps, CLKB
+  starting from 1 to 50 us later). These cases were run outside the project's benches, and no
+  bench of the project repeats them: every start-up bench starts CLKB with the supply ramp, its
+  level following VDD through its buffer, so that XCK engages the start-up hold at power-on.
+- Cause: with no bias clock nothing empties X. The start-up sequence runs through with X rising
+  past VREF, the hold lets go, the loop shuts MR off with X high, and the keep-off XMDK holds DN
+  low. Once CLKB starts, the arms empty X, and only XMU's nanoamp hold-up lifts DN to engage the
+  hold again before the normal start-up sequence. A CLKB held and then resumed leaves the same
+  state, so a restart after a hold first waits for the hold to engage again.
+- Fix: none in the circuit. The README's pin table and start-up section and the datasheet's pin
+  table and operating conditions require CLKB running from the start of the supply ramp, the
+  condition under which the start-up rows are met. A stopped bias clock is the clock-stop
+  detector's case, which comes with the power-down (pending power_down).
+
 ### Layouts of hb_ota, hb_cmfb and hb_cbias
 - hb_ota: LVS left the tail's drain on its own net (a via2 missing on the TAIL strap); ring
   corners broke contact and metal 1 spacing where the generator put contacts on four sides (now
