@@ -5,7 +5,7 @@ Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5
 review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7), of the start-up from a
 fast supply ramp (S1) and with a late bias clock (S2), of the settling between zero and full scale (A1) and of the third speed's filter (T1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-26 04:49 UTC; its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-26 15:29 UTC; its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
