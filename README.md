@@ -166,25 +166,26 @@ model, which runs two decks at once at tt, so its figure is wall time.
 <!-- cost: end -->
 
 That run, of the clean clone of 8631b05, had the machine to itself. It took 108.6 minutes against
-the 30 that CI aims at and the 35 of the cost plan, and 748 processor minutes. The runs of the
-same benches and circuits from e82bf6f and f00bd0b (2026-12-26 04:49 and 03:23 UTC) took 84.0 and
-77.4 minutes, 567 and 515 processor minutes: against the run of 04:49, the six simulation benches
-of the spec check each took 22-38% more processor time (settle 203.9 to 280.7 minutes) with their
-decks unchanged, so the machine's speed moves CI's time as much as the work does. The run of 2026-12-25 19:14 UTC, before the
-third speed, took 68.1 minutes and 472 processor minutes; the third speed added 5 settle, 5
-vrefstep, 5 loop, 10 scref_loop runs and a model run at 10 MS/s, and the faults check grew from 7.5
-to 12.2 minutes with the fault on the 10 MS/s filter capacitor. Two cuts came with these runs. The
-30 mismatch samples of settle, which the rows read for their settling error and offset alone, are
-integrated loosely until the start-up hold lets go, as tail and vrefstep are (about 0.9 of their
-time, their figures moving by under 0.1%): settle's 45 runs took 177.9 and 203.9 processor minutes
-in the runs of 03:23 and 04:49 UTC against 210.1 for 40 before. And settle_amp is folded into vrefstep, whose warm-up now serves the seven amplitude
-steps at 20 and 10 MS/s ahead of the Vref step (at tt, 20 MS/s, 502 s against 285 s and 363 s for
-the two runs). A settle run at tt, 20 MS/s still costs some 220 s alone, most of it the warm-up:
-the start-up and the reference loop's creep back from 1.18 times the final tail, about 2.5 us a
-time constant, until three 0.5 us means agree within 0.1%. Device bypass, a looser reltol, CLK
-held through the warm-up and an early end of scref_loop each cut time but move startup_us,
-itail_ua or settle_us by more than the tolerance run's spread, or take the start-up with CLK
-stopped, and three attempts on the landing of the start-up left the creep as it was. The attempts, with their figures, are in
+the 30 that CI aims at and the 35 of the cost plan, and 748 processor minutes. The runs of the same
+benches and circuits from e82bf6f and f00bd0b (2026-12-26 04:49 and 03:23 UTC) took 84.0 and 77.4
+minutes, 567 and 515 processor minutes: against the run of 04:49, the six simulation benches of the
+spec check each took 22-38% more processor time (settle 203.9 to 280.7 minutes) with their decks
+unchanged, so the machine's speed moves CI's time as much as the work does. The run of 2026-12-25
+19:14 UTC, before the third speed, took 68.1 minutes and 472 processor minutes; the third speed
+added 5 settle, 5 vrefstep, 5 loop, 10 scref_loop runs and a model run at 10 MS/s, and the faults
+check grew from 7.5 to 12.2 minutes with the fault on the 10 MS/s filter capacitor. Two cuts came
+with these runs. The 30 mismatch samples of settle, which the rows read for their settling error
+and offset alone, are integrated loosely until the start-up hold lets go, as tail and vrefstep are
+(about 0.9 of their time, their figures moving by under 0.1%): settle's 45 runs took 177.9 and
+203.9 processor minutes in the runs of 03:23 and 04:49 UTC against 210.1 for 40 before. And
+settle_amp is folded into vrefstep, whose warm-up now serves the seven amplitude steps at 20 and 10
+MS/s ahead of the Vref step (at tt, 20 MS/s, 502 s against 285 s and 363 s for the two runs). A
+settle run at tt, 20 MS/s still costs some 220 s alone, most of it the warm-up: the start-up and
+the reference loop's creep back from 1.18 times the final tail, about 2.5 us a time constant, until
+three 0.5 us means agree within 0.1%. Device bypass, a looser reltol, CLK held through the warm-up
+and an early end of scref_loop each cut time but move startup_us, itail_ua or settle_us by more
+than the tolerance run's spread, or take the start-up with CLK stopped, and three attempts on the
+landing of the start-up left the creep as it was. The attempts, with their figures, are in
 doc/failures.md; the run time stands in signoff/pending.
 
 ## Layout

@@ -448,12 +448,14 @@ run or bench that showed them.
 
 ### hb_scref: a bias clock that starts after the supply is up
 - What: with CLKB starting after the supply was up, the tail current and IREF were seen to land
-  later than the 20 us start-up limit at ff_hot, 5 MS/s, SPD1 SPD0 = 0 0: in a whole-stage deck
-  (a 10 ms supply ramp, CLK and CLKB starting after it, extracted hb_ota, hb_cmfb and hb_cbias with
-  the schematic of the rest) and in hb_scref loaded by hb_cbias (1 us and 1 ms supply ramps, CLKB
-  starting from 1 to 50 us later). These cases were run outside the project's benches, and no
-  bench of the project repeats them: every start-up bench starts CLKB with the supply ramp, its
-  level following VDD through its buffer, so that XCK engages the start-up hold at power-on.
+  later than the 20 us start-up limit at ff_hot, 5 MS/s, SPD1 SPD0 = 0 0: in a whole-stage deck (a
+  10 ms supply ramp, CLK and CLKB starting 1 us after it, extracted hb_ota, hb_cmfb and hb_cbias
+  with the schematic of the rest) and in hb_scref loaded by hb_cbias (a 1 us supply ramp with CLKB
+  starting at 10 or 50 us, and a 1 ms ramp with CLKB starting 1 us after it; with CLKB starting at
+  2 us, 1 us after the 1 us ramp, IREF landed within the limit). These cases were run outside the
+  project's benches, and no bench of the project repeats them: every start-up bench starts CLKB
+  with the supply ramp, its level following VDD through its buffer, so that XCK engages the
+  start-up hold at power-on.
 - Cause: with no bias clock nothing empties X. The start-up sequence runs through with X rising
   past VREF, the hold lets go, the loop shuts MR off with X high, and the keep-off XMDK holds DN
   low. Once CLKB starts, the arms empty X, and only XMU's nanoamp hold-up lifts DN to engage the
