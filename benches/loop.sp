@@ -118,6 +118,10 @@ Bfclk nfclk 0 v={fclk}
 * It runs until the copy's start-up has released and the means of IREF over its last three chunks
 * of at least 0.5 us and ten periods lie within 0.1% of each other, or to 30 us (1.5 times the
 * start-up limit); IREF is the mean of the last chunk, and a copy still held is named in the log.
+* Once the means lie within 1% and approach geometrically (each step under 0.9 of the one before),
+* the approach's limit m3 + d2 r/(1 - r) stands in for IREF as soon as two successive limits agree
+* within 0.05%: at tt, 20 MS/s it lies 0.17% under the 0.1% wait's last-chunk mean, which still
+* sits on the creep after the hold lets go.
 save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
 * Loose integration until the start-up hold lets go: nothing before it is read, and IREF settles
 * after it at the default tolerance.
@@ -132,6 +136,8 @@ delete all
 option reltol=1e-3
 let points = length(time)
 let tcheck = max(4e-6, time[points - 1] + chunk)
+let lastlimit = 0
+set extrapolated = 0
 stop when time = $&tcheck
 resume
 while tcheck lt 30e-6 - chunk/2
@@ -152,6 +158,22 @@ while tcheck lt 30e-6 - chunk/2
   if held lt vddv/2 and spread lt 1e-3*abs(mean3)
     break
   end
+  let d1 = mean2 - mean1
+  let d2 = mean3 - mean2
+  let ratio = 0
+  if abs(d1) gt 0
+    let ratio = d2/d1
+  end
+  if ratio gt 0 and ratio lt 0.9
+    let limit = mean3 + d2*ratio/(1 - ratio)
+    if held lt vddv/2 and spread lt 1e-2*abs(mean3) and abs(limit - lastlimit) lt 5e-4*abs(limit)
+      set extrapolated = 1
+      break
+    end
+    let lastlimit = limit
+  else
+    let lastlimit = 0
+  end
   let tcheck = tcheck + chunk
   stop when time = $&tcheck
   resume
@@ -167,6 +189,10 @@ end
 let tfrom = tnow - chunk
 let tguess = tnow - 0.1e-6
 meas tran iref_tran avg i(virefc) from=$&tfrom to=$&tnow
+if $extrapolated eq 1
+  let iref_tran = limit
+  echo IREF taken as the limit of its geometric approach
+end
 alterparam irefdc = $&iref_tran
 foreach line bt bn bp bpl cmi
   meas tran guess$line find v(v{$line}c) at=$&tguess > /dev/null

@@ -87,11 +87,18 @@ run
 stop when v(xdut.xref.d) < $&dhalf
 resume
 delete all
-option reltol=$&tolrel
 
 * warm-up
 * Until the reference's start-up has released and the tail current's means over its last three
-* chunks of at least 0.5 us and ten periods lie within 0.1% of each other.
+* chunks of at least 0.5 us and ten periods lie within 0.1% of each other. Ahead of the amplitude
+* steps within 1% and still loosely integrated: they read the settling error alone, which a tail
+* within about 1.5% of its final value moves by a few percent of itself, and the tail settles to
+* 0.1% again after them, at the bench's own tolerances, before the Vref step.
+let band = 1e-2
+if amplitudes eq 0
+  option reltol=$&tolrel
+  let band = 1e-3
+end
 let points = length(time)
 let tcheck = max(4e-6, time[points - 1] + chunk)
 stop when time = $&tcheck
@@ -111,7 +118,7 @@ while tcheck lt tlast
   let means[1] = mean2
   let means[2] = mean3
   let spread = vecmax(means) - vecmin(means)
-  if held lt vddv/2 and spread lt 1e-3*abs(mean3)
+  if held lt vddv/2 and spread lt band*abs(mean3)
     break
   end
   let tcheck = tcheck + chunk

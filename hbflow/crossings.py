@@ -32,8 +32,8 @@ FIGURES = [
     ("scref_loop", "release_ratio", "min", 0.75, "current at release, budget"),
     ("scref_loop", "release_ratio", "max", 1.25, "current at release, budget"),
     ("scref_loop", "peak_ratio", "max", 2, "start-up peak, budget"),
-    ("scref_loop", "ref_pm_deg", "min", 60, "reference loop budget"),
-    ("scref_loop", "filter_loss_db", "min", 36, "row filter_loss"),
+    ("scref_ac", "ref_pm_deg", "min", 60, "reference loop budget"),
+    ("scref_ac", "filter_loss_db", "min", 36, "row filter_loss"),
     ("cbias", "supply_ratio", "max", 4, "row cbias_supply"),
     ("cmfb", "law_error_mv", "max", 10, "row cmfb_law"),
     ("ota", "margin_min_mv", "min", 50, "OTA headroom budget"),
@@ -57,7 +57,7 @@ def commands(folder):
     found = []
     for name, corner, settings, _ in CROSSINGS:
         at = [argument for key, value in settings.items() for argument in ("--at", f"{key}={value}")]
-        for benches, extra in ((["bsw", "nov", "scref_loop", "cbias", "cmfb", "loop"], []), (["ota"], ["--schematic"])):
+        for benches, extra in ((["bsw", "nov", "scref_loop", "scref_ac", "cbias", "cmfb", "loop"], []), (["ota"], ["--schematic"])):
             found.append(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "2",
                           "--out", str(folder / name / benches[0]), "--at", "fclk=5e6,10e6,20e6", *at, *extra])
         for ramp, seconds in RUN_RAMPS:
@@ -112,7 +112,7 @@ def table(folder):
     for name, corner, settings, description in CROSSINGS:
         rows = [(bench, None, figure, side, bound, source) for bench, figure, side, bound, source in FIGURES]
         rows += [(bench, ramp, figure, side, bound, source) for ramp, _ in RAMPS
-                 for bench, figure, side, bound, source in FIGURES if bench == "scref_loop" and figure not in ("ref_pm_deg", "filter_loss_db")]
+                 for bench, figure, side, bound, source in FIGURES if bench == "scref_loop"]
         for bench, ramp, figure, side, bound, source in rows:
             speeds = figures(Path(folder) / name, bench, ramp)
             cells, inside = [], True
