@@ -33,47 +33,14 @@ xbiast irefb vbtt vbnt vbpt vbplt vcmit vddt 0 hb_cbias
 
 .control
 * start-up, current and ripple, copy xtr
-* The transient ends once the hold has let go and IREF's means over its last three chunks of at
-* least 0.5 us and ten periods agree within 0.01%, or at tstop; the final current is the mean of
-* its last ten periods, which then lies within about 0.02% of the value that it approaches.
 let dtl = tper/400
 let tmx = tper/50
-let tfirst = max(trampv + 4e-6, max(1.5e-6, 30*tper))
-stop when time = $&tfirst
 tran $&dtl $&tstop 0 $&tmx
-* the transient's own vectors, once its plot is the current one
-let chunk = max(0.5e-6, 10*tper)
-let dhalf = vddv/2
-let tcheck = max(trampv + 4e-6, 3*chunk)
-set ended = 0
-while tcheck lt tstop - chunk
-  let ta = tcheck - 3*chunk
-  let tb = tcheck - 2*chunk
-  let tc = tcheck - chunk
-  meas tran mean1 avg i(vlt) from=$&ta to=$&tb > /dev/null
-  meas tran mean2 avg i(vlt) from=$&tb to=$&tc > /dev/null
-  meas tran mean3 avg i(vlt) from=$&tc to=$&tcheck > /dev/null
-  meas tran held find v(xtr.d) at=$&tc > /dev/null
-  let means = vector(3)
-  let means[0] = mean1
-  let means[1] = mean2
-  let means[2] = mean3
-  let spread = vecmax(means) - vecmin(means)
-  if held lt dhalf and spread lt 1e-4*abs(mean3)
-    set ended = 1
-    break
-  end
-  let tcheck = tcheck + chunk
-  stop when time = $&tcheck
-  resume
-end
-if $ended eq 0
-  resume
-end
 * The start-up hold must have released (D low at the end): IREF settled under the preset alone is
 * not a start-up, and then no startup_us is printed.
 let dend = v(xtr.d)[length(v(xtr.d)) - 1]
 set refreleased = 0
+let dhalf = vddv/2
 if dend lt dhalf
   meas tran ref_release_s when v(xtr.d)=$&dhalf fall=last
   let ref_release_us = ref_release_s*1e6
@@ -83,14 +50,9 @@ if dend lt dhalf
 else
   echo the start-up hold has not released by the end of the run
 end
-* linearize fills the analysis' whole span to tstop: the record is cut two steps before the
-* transient's last point, whose interpolated value reads zero
-let tend = time[length(time) - 1]
-set tendv = "$&tend"
 linearize i(vlt)
 let dtl = tper/400
-let nend = floor($tendv/dtl) - 2
-let ii = i(vlt)[0,nend]
+let ii = i(vlt)
 let q = integ(ii)
 let npp = floor(tper/dtl + 0.5)
 let kmax = floor((length(q)-1)/npp)
