@@ -91,9 +91,9 @@ delete all
 * warm-up
 * Until the reference's start-up has released and the tail current's means over its last three
 * chunks of at least 0.5 us and ten periods lie within 0.1% of each other. Ahead of the amplitude
-* steps within 1% and still loosely integrated: they read the settling error alone, which a tail
-* within about 1.5% of its final value moves by a few percent of itself, and the tail settles to
-* 0.1% again after them, at the bench's own tolerances, before the Vref step.
+* steps within 1% and still loosely integrated: they read the settling error alone (0.00171%
+* against 0.00160% after the 0.1% wait at tt, 20 MS/s), and the tail settles to 0.1% again after
+* them, at the bench's own tolerances, before the Vref step.
 let band = 1e-2
 if amplitudes eq 0
   option reltol=$&tolrel
