@@ -683,7 +683,7 @@ run or bench that showed them.
   copies of the decks that `signoff sim` writes, at tt and 20 MS/s, side by side on the same load:
   - scref_loop solved its static AC copy (xac) at every time point of the start-up transient: the
     transient alone took 169 s of processor time against 290 s with the copy, with the same figures
-    to ten digits (iref_ua 9.926195047), and ran to 32 us whatever the current did.
+    to ten digits (iref_ua 9.926195047).
   - settle's 30 mismatch samples each waited through a whole start-up and the reference's creep,
     until 15.5 us, though their rows read only the settling error and the offset.
   - the loop deck's reference copy waited for IREF's chunk means to agree within 0.1%; the mean of
@@ -692,16 +692,6 @@ run or bench that showed them.
   - Bench scref_ac holds the AC copy (rows ref_phase_margin, filter_loss, filter_loss_10M and
     filter_tau, with the same figures: 36.483 dB and 70.065 deg at ss_hot, 5 MS/s), and the fault on
     the 10 MS/s filter capacitor is caught there (filter_loss_10M 30.66 dB at ss_hot) in seconds.
-  - scref_loop's transient ends once IREF's means over three chunks agree within 0.01% (attempt 7
-    above). At tt, 20 MS/s, 1 us and 10 ns ramps: iref_ua 9.92759 and 9.92771 against 9.92620 and
-    9.92629, startup_us 11.2 and 11.34 against 11.2 and 11.39 (one period), release_ratio and
-    peak_ratio within 0.02%, settle_us 15.55 and 15.64 against 15.85 and 15.89 (its band is read
-    against a final value now known to about 0.02%), ripple_pct 0.0256 and 0.0300 against 0.0223 and
-    0.0268 (ten periods earlier on the approach). At ss_cold, 5 MS/s the chunks never agreed and the
-    run went to its end: startup_us 15.2 and 15.39, unchanged. The record is cut two steps before
-    the transient's last point, whose interpolated value read zero and, in a first cut, put
-    ripple_pct at 100%. At tt, 5 MS/s the same run reads ripple_pct 0.0349% over 22-24 us and
-    0.0773% over its last ten periods to 33 us.
   - settle's mismatch samples at 20 MS/s start from hb_scref's running state at tt, 480 periods from
     power-on (benches/settle_warm.ic, make warm-state), with the supplies already up, are integrated
     at reltol 1e-2 until their steps, and wait for the same 0.1% agreement. Two samples: error_pct
@@ -719,11 +709,23 @@ run or bench that showed them.
     47516 time points at tt, 20 MS/s; pm_deg 83.611 against 83.609, ugf_mhz 101.48 against 101.64,
     dc_gain_db and noise_in_uvrms within 0.01%. At 5 MS/s the chunks (2 us) reach 0.1% first at most
     corners.
-- Not kept: scref_loop with its step limit at a tenth of a period (tper/50 now) or with gear
+- Not kept: scref_loop's transient ending once IREF's means over three chunks agreed within 0.01%
+  (attempt 7 above). At tt, 20 MS/s, 1 us and 10 ns ramps it kept startup_us (11.2, and 11.34
+  against 11.39, one period) and release_ratio and peak_ratio within 0.02%. But in the CI run of
+  8b133e8 (2026-12-26 22:54 UTC) it ended both ff_cold, 20 MS/s runs at 12.5 us, where three 0.5 us
+  means agreed within 0.01% while IREF still lay about 1.2% from the value that the run to 32 us
+  reads: release_ratio 1.178 against 1.164 in the CI run of 8631b05 (2026-12-26 15:29 UTC), which ran to the end, iref_ua 8.7662 and 8.7617 for
+  the two ramps. The record's cut before the transient's last point, whose interpolated value read
+  zero, went with it.
+- Not kept either: scref_loop with its step limit at a tenth of a period (tper/50 now) or with gear
   integration at the stage benches' tolerances moved iref_ua by 0.02% and 0.16% for 9% and 22% less
   time. A 1% wait for the mismatch samples from a supply ramp cost 0.75 of their time but stepped on
   a tail 1.4% over its final value (error_pct 0.0019760 and 0.0017945); from the running state, a 1%
   wait ended one sample at 2 us on a tail 7.6% high (itail_ua 169.4).
+- Outcome: the CI run of 8b133e8 took 102.0 minutes (692 processor minutes) with this machine slow
+  (a settle run at tt, 20 MS/s took 591 s in it, about 2.7 times its 221 s alone), against 136.7 for
+  ede4f8d; the run of 4e535c6, without the early end, had not finished within this work's time. Row
+  ci_time stays pending.
 
 ### loop: the transfer sweep past the output's clipping
 - What: the loop deck took 137 s alone at tt, 20 MS/s, 84 s of it the reference copy's transient
