@@ -86,8 +86,7 @@ def main():
     nodes = internal_nodes()
     deck = write_deck(deck_body(folder, fclk, nodes), folder, "warmstate", vdd, fclk, header, netlist)
     run_deck(deck, folder)
-    plots = raw.read(folder / "warmstate.raw")
-    plot = plots[-1] if isinstance(plots, list) else plots
+    plot = raw.read(folder / "warmstate.raw")[-1]
     if abs(plot.scale[-1] * fclk - START) > 1e-6:
         raise BenchError(f"the record ends at {plot.scale[-1]:g} s, not {START} periods")
     (folder / "settle_warm.ic").write_text(ic_lines(plot, nodes, corner, fclk))
