@@ -26,9 +26,16 @@ Vref vref 0 0.5
 Vsst vsst 0 0
 
 * reference copy, on its own supply (refon = 0 turns it off)
-Vddr vddr 0 pwl(0 0 1u {vdd*refon})
-Vspd1r spd1r 0 pwl(0 0 1u {fclk > 15e6 ? vdd*refon : 0})
-Vspd0r spd0r 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd*refon : 0})
+* It starts with its supply up and in its running state at the run's supply, temperature and clock
+* (benches/warm_state.spice, make warm-state), once the control block has set wanted and wtemp;
+* without a state for them, from a supply ramp.
+.param wanted=0 wtemp=27 wsample=0 wclk={fclk}
+.include benches/warm_state.spice
+.param warmc={wanted*warm_known*refon}
+.include benches/warm_copy.ic
+Vddr vddr 0 pwl(0 {warmc*vdd} 1u {vdd*refon})
+Vspd1r spd1r 0 pwl(0 {warmc*(fclk > 15e6 ? vdd : 0)} 1u {fclk > 15e6 ? vdd*refon : 0})
+Vspd0r spd0r 0 pwl(0 {warmc*(fclk > 7.5e6 && fclk < 15e6 ? vdd : 0)} 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd*refon : 0})
 * Non-overlapping unit phases: PB1 high in the first half period, PB2 in the second, tgap apart.
 Vu1 u1 0 pulse(0 1 {tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
 Vu2 u2 0 pulse(0 1 {tper/2+tgap/2} {tedge} {tedge} {tper/2-tgap-tedge} {tper})
@@ -102,6 +109,7 @@ Btemp tc 0 v=temper
 Bfclk nfclk 0 v={fclk}
 .csparam vddv={vdd}
 .csparam chunk={max(0.5u,10*tper)}
+.csparam warmv={warmc}
 * The run reaches a whole microsecond past the last check, which pauses inside it, never at its end.
 .tran 0.5n 31u
 
@@ -114,32 +122,46 @@ Bfclk nfclk 0 v={fclk}
 .nodeset v(vcmi)={guesscmi} v(sp)={guesscmi} v(sn)={guesscmi}
 
 .control
+* the run's temperature, for the copy's warm state
+if $?temp
+  alterparam wtemp = $temp
+  alterparam wanted = 1
+  reset
+end
+
 * reference transient
 * It runs until the copy's start-up has released and the means of IREF over its last three chunks
 * of at least 0.5 us and ten periods lie within 0.1% of each other, or to 30 us (1.5 times the
 * start-up limit); IREF is the mean of the last chunk, and a copy still held is named in the log.
 * Once the means lie within 1% and approach geometrically (each step under 0.9 of the one before),
 * the approach's limit m3 + d2 r/(1 - r) stands in for IREF as soon as two successive limits agree
-* within 0.05%: at tt, 20 MS/s it lies 0.17% under the 0.1% wait's last-chunk mean, which still
-* sits on the creep after the hold lets go.
+* within 0.05%: at tt, 20 MS/s, from a supply ramp, it lies 0.17% under the 0.1% wait's last-chunk
+* mean, which still sits on the creep after the hold lets go.
 save i(virefc) v(nfclk) v(vbtc) v(vbnc) v(vbpc) v(vbplc) v(vcmic) v(xrefc.d)
-* Loose integration until the start-up hold lets go: nothing before it is read, and IREF settles
-* after it at the default tolerance.
-option reltol=1e-2
-let dhalf = vddv/2
-let tarm = 2e-6
-stop when time = $&tarm
-run
-stop when v(xrefc.d) < $&dhalf
-resume
-delete all
-option reltol=1e-3
-let points = length(time)
-let tcheck = max(4e-6, time[points - 1] + chunk)
 let lastlimit = 0
 set extrapolated = 0
-stop when time = $&tcheck
-resume
+if warmv gt 0
+  option reltol=1e-3
+  let tcheck = 3*chunk
+  stop when time = $&tcheck
+  run
+else
+* From a supply ramp the integration is loose until the start-up hold lets go: nothing before it is
+* read, and IREF settles after it at the default tolerance.
+  option reltol=1e-2
+  let dhalf = vddv/2
+  let tarm = 2e-6
+  stop when time = $&tarm
+  run
+  stop when v(xrefc.d) < $&dhalf
+  resume
+  delete all
+  option reltol=1e-3
+  let points = length(time)
+  let tcheck = max(4e-6, time[points - 1] + chunk)
+  stop when time = $&tcheck
+  resume
+end
 while tcheck lt 30e-6 - chunk/2
   let points = length(time)
   let tnow = time[points - 1]

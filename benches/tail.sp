@@ -17,18 +17,25 @@ tail: tail current at 20 MS/s over 10 and 5 MS/s
 .include benches/clock_buffer.spice
 
 * supplies
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Vddc vddc 0 pwl(0 0 1u {vdd})
+* Each speed starts with its supplies up and hb_scref in its running state at the run's supply,
+* temperature and clock (benches/warm_state.spice, make warm-state), once the control block has set
+* wanted and wtemp; without a state for them, from a supply ramp.
+.param wanted=0 wtemp=27 wsample=0 wclk={fsel}
+.include benches/warm_state.spice
+.param warm={wanted*warm_known}
+.include benches/warm_stage.ic
+Vdd vdd 0 pwl(0 {warm*vdd} 1u {vdd})
+Vdda vdda 0 pwl(0 {warm*vdd} 1u {vdd})
+Vddc vddc 0 pwl(0 {warm*vdd} 1u {vdd})
 Vsst vsst 0 0
-Vspd1 spd1 0 pwl(0 0 1u {fsel > 15e6 ? vdd : 0})
-Vspd0 spd0 0 pwl(0 0 1u {fsel > 7.5e6 && fsel < 15e6 ? vdd : 0})
+Vspd1 spd1 0 pwl(0 {warm*(fsel > 15e6 ? vdd : 0)} 1u {fsel > 15e6 ? vdd : 0})
+Vspd0 spd0 0 pwl(0 {warm*(fsel > 7.5e6 && fsel < 15e6 ? vdd : 0)} 1u {fsel > 7.5e6 && fsel < 15e6 ? vdd : 0})
 
 * common mode and reference, as in the settle bench
-Vvcm vcms 0 pwl(0 0 1u {vdd/2})
+Vvcm vcms 0 pwl(0 {warm*vdd/2} 1u {vdd/2})
 Rvcm vcms vcm 200
 Cvcm vcm 0 10p
-Vref vrefs 0 pwl(0 0 1u 0.5)
+Vref vrefs 0 pwl(0 {warm*0.5} 1u 0.5)
 Rref vrefs vref 10k
 Cref vref 0 2p
 
@@ -54,38 +61,51 @@ Cln outn 0 0.5p
 .csparam tolchg={tolchg}
 .options method=gear vntol=1e-6 abstol=1e-12 klu
 .csparam vddv={vdd}
+.csparam warmv={warm}
 .save v(clkb) i(vsst) v(xdut.xref.d)
 .tran 0.1n {tlast} 0 5n
 
 .control
-* Each speed until the reference's start-up has released and the tail current's means over its last
-* three chunks of at least 0.5 us and ten periods lie within 0.1% of each other. The integration is
-* loose until the start-up hold lets go: the ratio is read from the settled tails alone.
+* Each speed until the tail current's means over its last three chunks of at least 0.5 us and ten
+* periods lie within 0.1% of each other, with the reference's start-up released. From a supply ramp
+* the integration is loose until the start-up hold lets go: the ratio is read from the settled tails
+* alone.
+if $?temp
+  alterparam wtemp = $temp
+  alterparam wanted = 1
+end
 foreach speed 20 10 5
   if $speed eq 10
     alterparam fsel=10e6
-    reset
   end
   if $speed eq 5
     alterparam fsel=5e6
-    reset
   end
+  reset
+  setplot const
   let chunk = 10e-6/$speed
   let tlast = 30e-6 + 21e-6/$speed
   delete all
-  option reltol=1e-2 chgtol=$&tolchg
-  let dhalf = vddv/2
-  let tarm = 2e-6
-  stop when time = $&tarm
-  run
-  stop when v(xdut.xref.d) < $&dhalf
-  resume
-  delete all
-  option reltol=$&tolrel
-  let points = length(time)
-  let tcheck = max(4e-6, time[points - 1] + chunk)
-  stop when time = $&tcheck
-  resume
+  if warmv gt 0
+    option reltol=$&tolrel chgtol=$&tolchg
+    let tcheck = 3*chunk
+    stop when time = $&tcheck
+    run
+  else
+    option reltol=1e-2 chgtol=$&tolchg
+    let dhalf = vddv/2
+    let tarm = 2e-6
+    stop when time = $&tarm
+    run
+    stop when v(xdut.xref.d) < $&dhalf
+    resume
+    delete all
+    option reltol=$&tolrel
+    let points = length(time)
+    let tcheck = max(4e-6, time[points - 1] + chunk)
+    stop when time = $&tcheck
+    resume
+  end
   while tcheck lt tlast
     let points = length(time)
     let tnow = time[points - 1]

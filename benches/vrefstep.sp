@@ -1,12 +1,14 @@
 vrefstep: settling at every output amplitude, then the tail-current overshoot after a 5% Vref step
-* At 20 and 10 MS/s, seven steps from reset to output amplitudes of 0.05 to 0.4 V come first, each
-* with its own long hold; at 5 MS/s, where no row reads them, there are none, to spare the run's
-* time. Then, with ordinary clocking and the input at VCM, VREF steps from 0.500 to 0.525 V once the
-* tail current has settled again, and the run goes on until the tail has settled after the step.
+* At 20 MS/s, and where steps = 1, seven steps from reset to output amplitudes of 0.05 to 0.4 V come
+* first, each with its own long hold; elsewhere no row reads them, and there are none, to spare the
+* run's time. Then, with ordinary clocking and the input at VCM, VREF steps from 0.500 to 0.525 V
+* once the tail current has settled again, and the run goes on until the tail has settled after the
+* step.
 .param vdd=1.8 fclk=20e6
 .param tper={1/fclk}
 .param tedge=0.1n
-.param amplitudes={fclk > 7.5e6 ? 1 : 0}
+.param steps=0
+.param amplitudes={max(steps, fclk > 15e6 ? 1 : 0)}
 
 * The warm-up ends by 30 us at the latest, so that a start-up that misses still gives the steps;
 * the seven steps take 78 periods, the tail has 10 us to settle again, and 30 us follow the step.
@@ -18,20 +20,27 @@ vrefstep: settling at every output amplitude, then the tail-current overshoot af
 .include benches/clock_buffer.spice
 
 * supplies
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Vddc vddc 0 pwl(0 0 1u {vdd})
+* The run starts with its supplies up and hb_scref in its running state at the run's supply,
+* temperature and clock (benches/warm_state.spice, make warm-state), once the control block has set
+* wanted and wtemp; without a state for them, from a supply ramp.
+.param wanted=0 wtemp=27 wsample=0 wclk={fclk}
+.include benches/warm_state.spice
+.param warm={wanted*warm_known}
+.include benches/warm_stage.ic
+Vdd vdd 0 pwl(0 {warm*vdd} 1u {vdd})
+Vdda vdda 0 pwl(0 {warm*vdd} 1u {vdd})
+Vddc vddc 0 pwl(0 {warm*vdd} 1u {vdd})
 Vsst vsst 0 0
-Vspd1 spd1 0 pwl(0 0 1u {fclk > 15e6 ? vdd : 0})
-Vspd0 spd0 0 pwl(0 0 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd : 0})
+Vspd1 spd1 0 pwl(0 {warm*(fclk > 15e6 ? vdd : 0)} 1u {fclk > 15e6 ? vdd : 0})
+Vspd0 spd0 0 pwl(0 {warm*(fclk > 7.5e6 && fclk < 15e6 ? vdd : 0)} 1u {fclk > 7.5e6 && fclk < 15e6 ? vdd : 0})
 
 * common mode and reference
 * VCM from the ADC's buffer (200 ohm) with 10 pF at the pin, VREF from a 10 kohm tap with 2 pF. The
 * step is taken at the tap's source.
-Vvcm vcms 0 pwl(0 0 1u {vdd/2})
+Vvcm vcms 0 pwl(0 {warm*vdd/2} 1u {vdd/2})
 Rvcm vcms vcm 200
 Cvcm vcm 0 10p
-Vref vrefs 0 pwl(0 0 1u 0.5)
+Vref vrefs 0 pwl(0 {warm*0.5} 1u 0.5)
 Vstep vrefs vrefm dc 0
 Rref vrefm vref 10k
 Cref vref 0 2p
@@ -73,36 +82,53 @@ Ep2 p2 0 xdut.p2 0 1
 .csparam chunk={max(0.5u,10*tper)}
 .csparam vddv={vdd}
 .csparam amplitudes={amplitudes}
+.csparam warmv={warm}
 .save v(vref) v(clk) v(clkb) v(p2) v(inp) v(inn) v(outp) v(outn) i(vsst) v(xdut.xref.d)
 .tran 0.1n {tstop} 0 {tper/10}
 
 .control
-* Loose integration until the start-up hold lets go: no figure of this bench is read before it,
-* and the settled tail is integrated at the bench's own tolerances.
-option reltol=1e-2 chgtol=$&tolchg
-let dhalf = vddv/2
-let tarm = 2e-6
-stop when time = $&tarm
-run
-stop when v(xdut.xref.d) < $&dhalf
-resume
-delete all
+* the run's temperature, for its warm state
+if $?temp
+  alterparam wtemp = $temp
+  alterparam wanted = 1
+  reset
+end
 
 * warm-up
 * Until the reference's start-up has released and the tail current's means over its last three
 * chunks of at least 0.5 us and ten periods lie within 0.1% of each other. Ahead of the amplitude
-* steps within 1% and still loosely integrated: they read the settling error alone (0.00171%
-* against 0.00160% after the 0.1% wait at tt, 20 MS/s), and the tail settles to 0.1% again after
-* them, at the bench's own tolerances, before the Vref step.
+* steps within 1% and loosely integrated: they read the settling error alone (0.00171% against
+* 0.00160% after the 0.1% wait at tt, 20 MS/s, from a supply ramp), and the tail settles to 0.1%
+* again after them, at the bench's own tolerances, before the Vref step. From a supply ramp the
+* integration is loose until the start-up hold lets go, since no figure is read before it.
 let band = 1e-2
+option reltol=1e-2 chgtol=$&tolchg
 if amplitudes eq 0
-  option reltol=$&tolrel
   let band = 1e-3
 end
-let points = length(time)
-let tcheck = max(4e-6, time[points - 1] + chunk)
-stop when time = $&tcheck
-resume
+if warmv gt 0
+  if amplitudes eq 0
+    option reltol=$&tolrel
+  end
+  let tcheck = 3*chunk
+  stop when time = $&tcheck
+  run
+else
+  let dhalf = vddv/2
+  let tarm = 2e-6
+  stop when time = $&tarm
+  run
+  stop when v(xdut.xref.d) < $&dhalf
+  resume
+  delete all
+  if amplitudes eq 0
+    option reltol=$&tolrel
+  end
+  let points = length(time)
+  let tcheck = max(4e-6, time[points - 1] + chunk)
+  stop when time = $&tcheck
+  resume
+end
 while tcheck lt tlast
   let points = length(time)
   let tnow = time[points - 1]

@@ -5,6 +5,7 @@ fall, but its error is taken in % of the full-scale step, so that steps of every
 one scale. The figure of each step is unsigned and named by its output amplitude in mV.
 """
 
+import os
 import sys
 
 import numpy as np
@@ -15,7 +16,7 @@ FULL_SCALE = 0.4  # V, differential output of the full-scale step
 GAIN = 2.0
 LOWEST, HIGHEST = 0.05, 0.4  # V, the range of output amplitudes the steps must span
 LEAST_STEPS = 5
-SLOWEST_WITH_STEPS = 7.5e6  # Hz: the bench steps the amplitudes at 20 and 10 MS/s, not at 5 MS/s
+SLOWEST_WITH_STEPS = 15e6  # Hz: the bench steps the amplitudes at 20 MS/s, and elsewhere where steps = 1
 
 
 def step_errors(plot):
@@ -64,9 +65,18 @@ def with_overshoot(folder):
     figures = vrefstep(folder)
     plot = _plot(folder, "vrefstep")
     period = float(np.median(np.diff(clock_edges(plot.scale, plot["v(clkb)"]))))
-    if period < 1 / SLOWEST_WITH_STEPS:
+    if period < 1 / SLOWEST_WITH_STEPS or stepped():
         figures |= figures_of(plot)
     return figures
+
+
+def stepped(environment=os.environ):
+    """Whether the run's row set steps = 1, which signoff passes to the post as SIGNOFF_STEPS."""
+    value = environment.get("SIGNOFF_STEPS", "0")
+    try:
+        return float(value) != 0
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_STEPS = {value!r} is not a number") from None
 
 
 def main(argv):

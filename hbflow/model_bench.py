@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,11 +30,45 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 # the speed-change deck's states (MS/s) and the lag each change gives
 SPEEDS = (20, 5, 20, 10, 20)
 LAGS = {(20, 5): "tau_slow_us", (5, 20): "tau_fast_us", (20, 10): "tau_mid_us", (10, 20): "tau_fast_from_10_us"}
-DECKS_AT_ONCE = 2
+# The settle deck starts from hb_scref's running state at tt (benches/warm_state.spice): the model
+# reads its steps alone, never its start-up.
+EXTRA = {"settle": [".param wstart=1"]}
 
 
 class BenchError(RuntimeError):
     """A block run or a model run failed."""
+
+
+class Refused(Exception):
+    """The loop deck's figures alone lie outside the fit's windows."""
+
+    def __init__(self, measured, count, reason):
+        super().__init__(reason)
+        self.measured, self.count = measured, count
+
+
+class Runs:
+    """The ngspice processes of one bench, which can be stopped together."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = []
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(command, **options)
+            self.processes.append(process)
+            return process
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                if process.poll() is None:
+                    process.terminate()
 
 
 def _environment(name):
@@ -43,15 +78,15 @@ def _environment(name):
     return value
 
 
-def write_deck(body, folder, name, vdd, fclk, header, netlist):
+def write_deck(body, folder, name, vdd, fclk, header, netlist, extra=()):
     """The deck body behind the corner's header and netlist, as signoff builds its own decks.
 
     Includes of cells that the netlist defines are dropped; the others point into the project. The
-    corner's supply and the run's clock are set again before .end, since the body sets its own and
-    ngspice keeps the last."""
+    corner's supply, the run's clock and any extra lines are set again before .end, since the body
+    sets its own and ngspice keeps the last."""
     cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     lines = Path(body).read_text().splitlines()
-    settings = [f".param vdd={vdd}", f".param fclk={fclk}"]
+    settings = [f".param vdd={vdd}", f".param fclk={fclk}", *extra]
     out = [lines[0], f".include {header}", *settings, f".include {netlist}"]
     ended = False
     for line in lines[1:]:
@@ -72,12 +107,15 @@ def write_deck(body, folder, name, vdd, fclk, header, netlist):
     return deck
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, runs=None):
     """ngspice in batch mode; an error line or a non-zero exit fails the bench."""
     log = Path(folder) / (Path(deck).stem + ".log")
     with open(log, "w") as handle:
-        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+        process = (runs or Runs()).start(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                         stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        if process is None:
+            raise BenchError(f"{Path(deck).name}: not started, the bench was stopped")
+        code = process.wait()
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if code != 0 or errors:
@@ -164,23 +202,52 @@ def decks(corner, fclk):
 
 
 def block_runs(folder, corner, vdd, fclk, header, netlist):
-    """The transistor runs of this corner, two at a time, and their figures for the fit."""
+    """The transistor runs of this corner, all at once, and their figures for the fit.
+
+    Where the loop deck's figures already lie outside the fit's windows, the other decks are
+    stopped and Refused is raised: the fit would refuse the block whatever they gave."""
     chosen = decks(corner, fclk)
-    paths = {name: write_deck(body, folder, name, vdd, fclk, header, netlist) for name, body in chosen.items()}
-    # Two decks at a time: the loop deck follows the shorter of the other two, and the bench still
-    # takes about as long as the speed change alone.
-    with ThreadPoolExecutor(min(len(paths), DECKS_AT_ONCE)) as pool:
-        logs = dict(zip(paths, pool.map(lambda path: run_deck(path, folder), paths.values())))
-    loop = figures(logs["loop"])
-    missing = [name for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua") if name not in loop]
-    if missing:
-        raise BenchError(f"the loop deck printed no {', '.join(missing)}")
-    measured = {name: loop[name] for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua")}
+    paths = {name: write_deck(body, folder, name, vdd, fclk, header, netlist, EXTRA.get(name, ()))
+             for name, body in chosen.items()}
+    runs = Runs()
+    with ThreadPoolExecutor(len(paths)) as pool:
+        started = {name: pool.submit(run_deck, path, folder, runs) for name, path in paths.items()}
+        try:
+            loop = figures(started["loop"].result())
+            missing = [name for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua") if name not in loop]
+            if missing:
+                raise BenchError(f"the loop deck printed no {', '.join(missing)}")
+            measured = {name: loop[name] for name in ("ugf_mhz", "pm_deg", "beta", "itail_ua")}
+            table = transfer(folder)
+            if len(paths) > 1:
+                outside, reason = loop_windows(folder, corner, fclk, measured, table)
+                if outside:
+                    raise Refused(measured, outside, reason)
+            for run in started.values():
+                run.result()
+        except BaseException:
+            runs.stop()
+            raise
     if "settle" in chosen:
         measured.update(measure.step_timing(folder))
     if "speed_change" in chosen:
         measured.update(speed_change(folder))
-    return measured, transfer(folder)
+    return measured, table
+
+
+def loop_windows(folder, corner, fclk, measured, table):
+    """The count of parameters outside the fit's windows, and the fit's reason, from the loop deck's
+    figures with the tt parameter file standing in for the other decks'."""
+    path = Path(folder) / "measured_loop.txt"
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in measured.items()))
+    fit = ["-m", "hbflow.fit", "--corner", corner, "--fclk", repr(fclk), "--measured", str(path),
+           "--transfer", str(table), "--base", str(BASE_PARAMS), "--out", str(Path(folder) / "params_loop.txt")]
+    result = subprocess.run([sys.executable, *fit], cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "fit_loop.log").write_text(result.stdout + result.stderr)
+    outside = figures(result.stdout).get("fit_outside")
+    if outside is None:
+        raise BenchError(f"hbflow.fit on the loop deck printed no fit_outside: {result.stderr.strip()[-400:]}")
+    return int(outside), result.stderr.strip()[-400:]
 
 
 def python(*args, folder):
@@ -198,7 +265,15 @@ def main():
     fclk = float(_environment("SIGNOFF_FCLK"))
     header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
 
-    measured, table = block_runs(folder, corner, vdd, fclk, header, netlist)
+    try:
+        measured, table = block_runs(folder, corner, vdd, fclk, header, netlist)
+    except Refused as refusal:
+        for name, value in refusal.measured.items():
+            print(f"{name} = {value:.6g}")
+        print(f"fit_outside = {refusal.count}")
+        print(f"model: the loop deck's figures lie outside the fit's windows, so the other decks were stopped and "
+              f"no model figure follows: {refusal}", file=sys.stderr)
+        return
     (folder / "measured.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in measured.items()))
     for name, value in measured.items():
         print(f"{name} = {value:.6g}")

@@ -158,3 +158,11 @@ def test_a_record_without_the_steps_is_refused(tmp_path, kwargs, message):
     record(tmp_path, **kwargs)
     with pytest.raises(measure.MeasureError, match=message):
         amplitude.amplitude(tmp_path)
+
+
+def test_steps_are_read_where_the_row_sets_them():
+    assert amplitude.stepped({"SIGNOFF_STEPS": "1"})
+    assert not amplitude.stepped({"SIGNOFF_STEPS": "0"})
+    assert not amplitude.stepped({})
+    with pytest.raises(measure.MeasureError):
+        amplitude.stepped({"SIGNOFF_STEPS": "yes"})

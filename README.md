@@ -260,7 +260,7 @@ sky130hd (flow/ctrl) with the slow and fast corners and a 5% derate.
     make crossings   each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md)
     make tolerance   settle and tail at tt with the integration tightened, beside the same at the benches' own
     make model-params  the model bench at tt, whose fit becomes model/params_tt.txt
-    make warm-state  hb_scref's running state at tt and 20 MS/s, from which settle's mismatch samples start
+    make warm-state  hb_scref's running states, from which the benches that read no start-up figure start
     make harmonics   a 64-sample transistor sine record at tt, its harmonics beside the model's
     make ctrl        the mode logic's testbench and reset test alone
     make ctrl-flow   hb_ctrl through the stock OpenROAD flow alone

@@ -724,8 +724,58 @@ run or bench that showed them.
   wait ended one sample at 2 us on a tail 7.6% high (itail_ua 169.4).
 - Outcome: the CI run of 8b133e8 took 102.0 minutes (692 processor minutes) with this machine slow
   (a settle run at tt, 20 MS/s took 591 s in it, about 2.7 times its 221 s alone), against 136.7 for
-  ede4f8d; the run of 4e535c6, without the early end, had not finished within this work's time. Row
-  ci_time stays pending.
+  ede4f8d. The run of 4e535c6, without the early end, took 116.7 minutes here, and the landing run of
+  the same benches was stopped at 7200 s (next note).
+
+### CI: the landing stopped at 120 minutes in the faults check
+- What: `.ci/run` on a clean clone of 4e535c6 took 116.7 minutes here (2026-12-27 00:39 UTC; spec
+  98.9 and faults 16.5 minutes, SIGNOFF PASS). The landing run of a4dd5be, with the same benches,
+  passed the spec check and was stopped at 7200 s inside the faults check.
+- Cause: measured alone at tt, 20 MS/s (`signoff sim ... --corner tt --at fclk=20e6`, 2026-12-27,
+  times of markers in copies of the decks):
+  - settle: 653 s, 537 of them the warm-up to 15.5 us and 116 the 22 step periods at reltol 1e-4.
+  - vrefstep: 869 s; 125 s to the 1% wait at 10.9 us, loosely integrated, 430 s the seven amplitude
+    steps (77 periods at 1e-4), 52 s the 0.1% wait after them and 259 s after the Vref step, to
+    25.0 us.
+  - tail: 700 s; 375 s at 20 MS/s (settled at 15.4 us), 198 s at 10 MS/s and 126 s at 5 MS/s.
+  - loop: 207 s, 158 of them the reference copy's transient to 10.9 us.
+  - faults: the planted arm_quarter fault's model run at tt (speed-change, settle and loop decks, two
+    at a time) took 867 s of the check's 987 s, after the spec check.
+  Each warm-up is the start-up and the reference loop's creep after its hold lets go, though tail,
+  vrefstep, the loop deck and settle's mismatch samples read no start-up figure.
+- Fix 1 (kept): hb_scref's running states. `make warm-state` runs the settle deck's circuit and the
+  loop deck's reference copy from power-on for 24 us at every corner and clock (30 runs), and settle's
+  30 samples at tt, 20 MS/s for 16 us from the typical state at the samples' own reltol of 1e-2; the
+  generated benches/warm_state.spice files each node of hb_scref under a key of clock, supply,
+  temperature band and sample. tail, vrefstep and the loop deck's copy start from the state of their
+  run, found from vdd, the clock and the control block's $temp; settle's samples from their own,
+  under their seed (a sample keeps its mismatch across the reset); the model's settle deck at tt from
+  the typical one. A run whose key has no state starts from the supply ramp as before, and every run
+  still waits for the same 0.1% agreement. Same runs, warm against the runs from a supply ramp:
+  - tail at tt: 320 s beside nine other runs, against 700 s beside three; ratio 3.9669 against 3.9737,
+    itail20_ua 157.93 against 158.18 (the 0.1% wait from the ramp ends on the creep 0.15% high),
+    itail5_ua 39.811 against 39.808. At ss_cold: 381 s against 963 s in the CI run of 4e535c6, ratio
+    3.9440 against 3.9473.
+  - loop at ss_cold, 20 MS/s: the copy's transient 1.5 us against 15.1 us, itail_ua 178.33 against
+    178.19, pm_deg 84.27196 against 84.27192; at tt, 5 MS/s: 6 us against 19 us, itail_ua 39.859
+    against 39.853, pm_deg 84.48588 against 84.48596.
+  - vrefstep at tt, 20 MS/s: the amplitude steps from 2.6 us instead of 10.9 us, and 16.6 us of
+    transient against 25.0 us; overshoot_pct 0.32601 against 0.33343, error_max_pct 0.0017062
+    against 0.0017089. At tt, 5 MS/s: the step at 12.2 us against 19.2 us; overshoot_pct 0.0402
+    against 0.1495 and step_pct 4.967 against 4.994, since the tail now approaches its value from
+    below: the OTA's side of the stage (the CMFB corrects a fifth of its error a period) starts from
+    its operating point, and takes some 5 us at 5 MS/s.
+  - settle's samples 1 and 2: their chunks agree at 2.5 us against 10.0 and 11.0 us; error_pct
+    0.0020040 and 0.0017400 against 0.0020165 and 0.0017661, offset_mv -1.30987 and -1.83969 against
+    -1.31000 and -1.83999, itail_ua 157.30 and 157.13 against 157.71 and 157.35 (the wait from the
+    typical state had ended on the creep 0.14-0.26% high).
+- Fix 2 (kept): row settle_amplitude_10M, a stretch row, is printed at tt alone (vrefstep with steps
+  = 1); the other corners' runs at 10 MS/s step only Vref. The amplitude steps at 10 MS/s cost 77
+  periods of 100 ns at reltol 1e-4 a run.
+- Fix 3 (kept): the model bench runs its decks all at once, and where the loop deck's figures
+  already lie outside the fit's windows (hbflow.fit on them with the typical parameter file for the
+  rest) it stops the other decks and prints that count for row model_fit, with no model figure. The
+  planted arm_quarter fault is caught so after the loop deck alone.
 
 ### loop: the transfer sweep past the output's clipping
 - What: the loop deck took 137 s alone at tt, 20 MS/s, 84 s of it the reference copy's transient
