@@ -29,7 +29,7 @@ Vsst vsst 0 0
 * It starts with its supply up and in its running state at the run's supply, temperature and clock
 * (benches/warm_state.spice, make warm-state), once the control block has set wanted and wtemp;
 * without a state for them, from a supply ramp.
-.param wanted=0 wtemp=27 wsample=0 wclk={fclk}
+.param wanted=0 wtemp=27 wclk={fclk}
 .include benches/warm_state.spice
 .param warmc={wanted*warm_known*refon}
 .include benches/warm_copy.ic

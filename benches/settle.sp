@@ -15,11 +15,10 @@ settle: step settling, start-up, tail current and power of the stage
 
 * supplies
 * A mismatch sample, which runs at tt and 27 C, starts with its supplies up and hb_scref in its
-* running state (warm = 1: benches/warm_state.spice and the .ic lines of benches/warm_stage.ic, make
-* warm-state), its own where one is filed under its seed and else the typical one at the run's clock;
-* so does a run with wstart = 1. The corners' runs start from a supply ramp, where the same lines hold
-* those nodes at 0 V, as the ramp does.
-.param wstart={mc_mm_switch} wtemp=27 wsample=0 wclk={fclk}
+* running state at tt and the run's clock (warm = 1: benches/warm_state.spice and the .ic lines of
+* benches/warm_stage.ic, make warm-state); so does a run with wstart = 1. The corners' runs start
+* from a supply ramp, where the same lines hold those nodes at 0 V, as the ramp does.
+.param wstart={mc_mm_switch} wtemp=27 wclk={fclk}
 .include benches/warm_state.spice
 .param warm={wstart*warm_known}
 .include benches/warm_stage.ic
@@ -92,12 +91,6 @@ Ep2 p2 0 xdut.p2 0 1
 * loosely until its steps. A run from hb_scref's running state (see the supplies) is checked from its
 * third chunk. The corners' runs keep the bench's tolerances throughout, since the start-up and tail
 * figures come from them.
-if mismatch gt 0
-  if $?seed
-    alterparam wsample = $seed
-    reset
-  end
-end
 option reltol=$&tolrel chgtol=$&tolchg
 let tcheck = 4e-6
 if mismatch gt 0

@@ -20,7 +20,7 @@ tail: tail current at 20 MS/s over 10 and 5 MS/s
 * Each speed starts with its supplies up and hb_scref in its running state at the run's supply,
 * temperature and clock (benches/warm_state.spice, make warm-state), once the control block has set
 * wanted and wtemp; without a state for them, from a supply ramp.
-.param wanted=0 wtemp=27 wsample=0 wclk={fsel}
+.param wanted=0 wtemp=27 wclk={fsel}
 .include benches/warm_state.spice
 .param warm={wanted*warm_known}
 .include benches/warm_stage.ic

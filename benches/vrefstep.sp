@@ -23,7 +23,7 @@ vrefstep: settling at every output amplitude, then the tail-current overshoot af
 * The run starts with its supplies up and hb_scref in its running state at the run's supply,
 * temperature and clock (benches/warm_state.spice, make warm-state), once the control block has set
 * wanted and wtemp; without a state for them, from a supply ramp.
-.param wanted=0 wtemp=27 wsample=0 wclk={fclk}
+.param wanted=0 wtemp=27 wclk={fclk}
 .include benches/warm_state.spice
 .param warm={wanted*warm_known}
 .include benches/warm_stage.ic

@@ -3,13 +3,10 @@
 `warmstate` runs the settle deck's circuit at its corner and clock for 24 us of whole periods from
 power-on, at the bench's own tolerances, and writes the voltage of each node inside its hb_scref at
 that instant (warm_state.txt in its folder); `warmcopy` does the same for the loop deck's reference
-copy (warm_copy.txt), whose phases and VREF are the bench's own. A mismatch sample of `warmstate`
-runs for 16 us from the typical state, loosely integrated as settle's samples are, and is filed
-under its seed. `make warm-state` runs both benches at every corner and at 5, 10 and 20 MS/s, and
-`warmstate` for settle's 30 samples at tt and 20 MS/s; `python3 -m hbflow.warmstate collect` gathers
-the runs into benches/warm_state.spice, whose parameters give each node's state by supply,
-temperature, clock and sample, and into the .ic lines of the two places (benches/warm_stage.ic,
-benches/warm_copy.ic).
+copy (warm_copy.txt), whose phases and VREF are the bench's own. `make warm-state` runs both at every
+corner and at 5, 10 and 20 MS/s, and `python3 -m hbflow.warmstate collect` gathers the runs into
+benches/warm_state.spice, whose parameters give each node's state by supply, temperature and clock,
+and into the .ic lines of the two places (benches/warm_stage.ic, benches/warm_copy.ic).
 """
 
 import os
@@ -22,8 +19,6 @@ from .model_bench import ROOT, BenchError, _environment, run_deck, write_deck
 
 SCREF = ROOT / "design" / "hb_scref.spice"
 RUN_TIME = 24e-6  # past the tail's settling to 0.1% at every corner and clock (19 us at ss_cold, 20 MS/s)
-SAMPLE_TIME = 16e-6  # from the typical state, past a sample's settling to 0.1% (12.5 us at worst in CI)
-SAMPLE_TOLERANCE = "option reltol=1e-2 chgtol=$&tolchg"  # settle's own for its samples until their steps
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.S | re.M | re.I)
 
 
@@ -68,18 +63,18 @@ def internal_nodes(path=SCREF):
     return sorted(nodes - ports)
 
 
-def periods(fclk, sample=0):
-    return round((SAMPLE_TIME if sample else RUN_TIME) * fclk)
+def periods(fclk):
+    return round(RUN_TIME * fclk)
 
 
-def deck_body(place, folder, fclk, nodes, sample=0):
-    """The place's deck with its control block replaced: the run and the write of the nodes."""
+def deck_body(place, folder, fclk, nodes):
+    """The place's deck with its control block replaced: the run from power-on and the write of the nodes."""
     period = 1.0 / fclk
-    count = periods(fclk, sample)
+    count = periods(fclk)
     saves = " ".join(f"v({place.instance}.{node})" for node in nodes)
     control = "\n".join([
         ".control",
-        SAMPLE_TOLERANCE if sample else place.tolerance,
+        place.tolerance,
         f"save {saves}",
         f"tran {place.step} {count * period:.9g} {(count - 10) * period:.9g} {period / 10:.9g}",
         f"write warmstate.raw {saves}",
@@ -93,9 +88,9 @@ def deck_body(place, folder, fclk, nodes, sample=0):
     return body
 
 
-def state_text(place, plot, nodes, corner, vdd, temp, fclk, sample=0):
+def state_text(place, plot, nodes, corner, vdd, temp, fclk):
     """The run's settings and each node's value at the record's last point."""
-    lines = [f"corner {corner}", f"vdd {vdd:.9g}", f"temp {temp:.9g}", f"fclk {fclk:.9g}", f"sample {sample}"]
+    lines = [f"corner {corner}", f"vdd {vdd:.9g}", f"temp {temp:.9g}", f"fclk {fclk:.9g}"]
     for node in nodes:
         name = f"v({place.instance}.{node})"
         if name not in plot:
@@ -106,19 +101,18 @@ def state_text(place, plot, nodes, corner, vdd, temp, fclk, sample=0):
 
 # gathering
 
-def key(vdd, temp, fclk, sample=0):
-    """The state's key as the decks' parameter warm_key computes it from vdd, wtemp, wclk and a filed
-    sample's wsample (an unfiled sample takes the corner's state)."""
+def key(vdd, temp, fclk):
+    """The state's key as the decks' parameter warm_key computes it from vdd, wtemp and wclk."""
     speed = 3 if fclk > 15e6 else 2 if fclk > 7.5e6 else 1
     supply = 3 if vdd > 1.89 else 2 if vdd > 1.71 else 1
     heat = 3 if temp > 56 else 2 if temp > -6 else 1
-    return 1000 * sample + 100 * speed + 10 * supply + heat
+    return 100 * speed + 10 * supply + heat
 
 
 SPEEDS = {1: 5, 2: 10, 3: 20}
-KEY_EXPRESSION = ("1000*warm_sample + (wclk > 15e6 ? 300 : wclk > 7.5e6 ? 200 : 100)"
-                  " + (vdd > 1.89 ? 30 : vdd > 1.71 ? 20 : 10) + (wtemp > 56 ? 3 : wtemp > -6 ? 2 : 1)")
-SETTINGS = ("corner", "vdd", "temp", "fclk", "sample")
+KEY_EXPRESSION = ("(wclk > 15e6 ? 300 : wclk > 7.5e6 ? 200 : 100) + (vdd > 1.89 ? 30 : vdd > 1.71 ? 20 : 10)"
+                  " + (wtemp > 56 ? 3 : wtemp > -6 ? 2 : 1)")
+SETTINGS = ("corner", "vdd", "temp", "fclk")
 
 
 def read_state(path):
@@ -135,7 +129,7 @@ def read_state(path):
     missing = set(SETTINGS) - set(settings)
     if missing:
         raise BenchError(f"{path}: no {', '.join(sorted(missing))}")
-    found = key(float(settings["vdd"]), float(settings["temp"]), float(settings["fclk"]), int(settings["sample"]))
+    found = key(float(settings["vdd"]), float(settings["temp"]), float(settings["fclk"]))
     return settings["corner"], found, values
 
 
@@ -159,26 +153,18 @@ def collect(out, *runs):
     keys = sorted(states["stage"])
     if not keys:
         raise BenchError(f"{', '.join(map(str, runs))}: no {PLACES['stage'].record}")
-    corners = [k for k in keys if k < 1000]
-    if sorted(states["copy"]) != corners:
-        raise BenchError(f"the copy records have keys {sorted(states['copy'])}, the stage's corners {corners}")
-    source = ", ".join(f"{states['stage'][k][0]} at {SPEEDS[k // 100]} MS/s" for k in corners)
-    samples = [k // 1000 for k in keys if k >= 1000]
-    if samples:
-        source += f"; samples {', '.join(map(str, samples))} at {states['stage'][keys[-1]][0]}, {SPEEDS[keys[-1] % 1000 // 100]} MS/s"
+    if sorted(states["copy"]) != keys:
+        raise BenchError(f"the copy records have keys {sorted(states['copy'])}, the stage's {keys}")
+    source = ", ".join(f"{states['stage'][k][0]} at {SPEEDS[k // 100]} MS/s" for k in keys)
     header = (f"* generated by hbflow.warmstate (make warm-state) from the settle deck's circuit and the loop "
-              f"deck's reference copy, {RUN_TIME * 1e6:g} us from power-on"
-              + f", and settle's samples {SAMPLE_TIME * 1e6:g} us from the typical state" * bool(samples)
-              + "; not edited")
-    filed = " + ".join(f"(wsample == {sample} ? {sample} : 0)" for sample in samples) or "0"
-    lines = [header, f"* key: sample, clock, supply and temperature band; runs: {source}",
-             f".param warm_sample={{{filed}}}",
+              f"deck's reference copy, {RUN_TIME * 1e6:g} us from power-on; not edited")
+    lines = [header, f"* key: clock, supply and temperature band; runs: {source}",
              f".param warm_key={{{KEY_EXPRESSION}}}",
              ".param warm_known={" + " + ".join(f"(warm_key == {k} ? 1 : 0)" for k in keys) + "}"]
     for name, place in PLACES.items():
         for node in nodes:
             choice = "0"
-            for k in reversed(sorted(states[name])):
+            for k in reversed(keys):
                 choice = f"warm_key == {k} ? {states[name][k][1][node]:.9g} : {choice}"
             lines.append(f".param {place.prefix}{node}={{{choice}}}")
     out = Path(out)
@@ -197,17 +183,15 @@ def main(place):
     temp = float(_environment("SIGNOFF_TEMP"))
     fclk = float(_environment("SIGNOFF_FCLK"))
     header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-    sample = int(os.environ.get("SIGNOFF_SEED") or 0)
-    if sample and place.name != "stage":
-        raise BenchError(f"the {place.name}'s states are kept for the corners alone")
+    if os.environ.get("SIGNOFF_SEED"):
+        raise BenchError("the states are kept for the corners alone, not for mismatch samples")
     nodes = internal_nodes()
-    body = deck_body(place, folder, fclk, nodes, sample)
-    deck = write_deck(body, folder, f"warm{place.name}", vdd, fclk, header, netlist)
+    deck = write_deck(deck_body(place, folder, fclk, nodes), folder, f"warm{place.name}", vdd, fclk, header, netlist)
     run_deck(deck, folder)
     plot = raw.read(folder / "warmstate.raw")[-1]
-    if abs(plot.scale[-1] * fclk - periods(fclk, sample)) > 1e-6:
-        raise BenchError(f"the record ends at {plot.scale[-1]:g} s, not {periods(fclk, sample)} periods")
-    (folder / place.record).write_text(state_text(place, plot, nodes, corner, vdd, temp, fclk, sample))
+    if abs(plot.scale[-1] * fclk - periods(fclk)) > 1e-6:
+        raise BenchError(f"the record ends at {plot.scale[-1]:g} s, not {periods(fclk)} periods")
+    (folder / place.record).write_text(state_text(place, plot, nodes, corner, vdd, temp, fclk))
     print(f"warmstate: {len(nodes)} nodes written to {folder / place.record}")
 
 

@@ -744,14 +744,13 @@ run or bench that showed them.
   Each warm-up is the start-up and the reference loop's creep after its hold lets go, though tail,
   vrefstep, the loop deck and settle's mismatch samples read no start-up figure.
 - Fix 1 (kept): hb_scref's running states. `make warm-state` runs the settle deck's circuit and the
-  loop deck's reference copy from power-on for 24 us at every corner and clock (30 runs), and settle's
-  30 samples at tt, 20 MS/s for 16 us from the typical state at the samples' own reltol of 1e-2; the
-  generated benches/warm_state.spice files each node of hb_scref under a key of clock, supply,
-  temperature band and sample. tail, vrefstep and the loop deck's copy start from the state of their
-  run, found from vdd, the clock and the control block's $temp; settle's samples from their own,
-  under their seed (a sample keeps its mismatch across the reset); the model's settle deck at tt from
-  the typical one. A run whose key has no state starts from the supply ramp as before, and every run
-  still waits for the same 0.1% agreement. Same runs, warm against the runs from a supply ramp:
+  loop deck's reference copy from power-on for 24 us at every corner and clock (30 runs), and the
+  generated benches/warm_state.spice files each node of hb_scref under a key of clock, supply and
+  temperature band. tail, vrefstep and the loop deck's copy start from the state of their run, found
+  from vdd, the clock and the control block's $temp; settle's mismatch samples and the model's settle
+  deck at tt from the typical one, as the samples did before. A run whose key has no state starts from
+  the supply ramp as before, and every run still waits for the same 0.1% agreement. Same runs, warm
+  against the runs from a supply ramp:
   - tail at tt: 320 s beside nine other runs, against 700 s beside three; ratio 3.9669 against 3.9737,
     itail20_ua 157.93 against 158.18 (the 0.1% wait from the ramp ends on the creep 0.15% high),
     itail5_ua 39.811 against 39.808. At ss_cold: 381 s against 963 s in the CI run of 4e535c6, ratio
@@ -765,10 +764,17 @@ run or bench that showed them.
     against 0.1495 and step_pct 4.967 against 4.994, since the tail now approaches its value from
     below: the OTA's side of the stage (the CMFB corrects a fifth of its error a period) starts from
     its operating point, and takes some 5 us at 5 MS/s.
-  - settle's samples 1 and 2: their chunks agree at 2.5 us against 10.0 and 11.0 us; error_pct
-    0.0020040 and 0.0017400 against 0.0020165 and 0.0017661, offset_mv -1.30987 and -1.83969 against
-    -1.31000 and -1.83999, itail_ua 157.30 and 157.13 against 157.71 and 157.35 (the wait from the
-    typical state had ended on the creep 0.14-0.26% high).
+  - the model at tt, 20 MS/s: t_settle_error_pct 5.826 against 6.147, sfdr_db 102.45 against
+    103.21, itail_ua 158.38 against 158.32.
+- Not kept: each of settle's 30 samples from its own state, run for 16 us from the typical state at
+  the samples' reltol of 1e-2 and filed under its seed (a run keeps its mismatch across a reset).
+  Samples 1 and 2 agreed at 2.5 us against 10.0 and 11.0 us, with error_pct 0.0020040 and 0.0017400
+  against 0.0020165 and 0.0017661, and the samples took 190-210 s each in the CI run of a7a58f6
+  against about 300 s. But in that run sample 17's operating point failed gmin and source stepping
+  and took ngspice's transient fallback: its tail ran at 1 mA for 6 us, the start-up hold engaged
+  again at 14 us, and the run stepped at 29 us on a tail still falling through 128 uA (error_pct
+  0.00119, itail_ua 128.9). The row passed on that figure. From the typical state no sample needed
+  the fallback in the CI run of 4e535c6.
 - Fix 2 (kept): row settle_amplitude_10M, a stretch row, is printed at tt alone (vrefstep with steps
   = 1); the other corners' runs at 10 MS/s step only Vref. The amplitude steps at 10 MS/s cost 77
   periods of 100 ns at reltol 1e-4 a run.
