@@ -5,7 +5,7 @@ Each finding of the reviews of the plan (R1-R7, the model and logic plan's M1-M5
 review's case 1, the later-work plan's L1-L5), of the review of the first cut (F1-F7), of the start-up from a
 fast supply ramp (S1) and with a late bias clock (S2), of the settling between zero and full scale (A1) and of the third speed's filter (T1), with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "The signoff run" is
-`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-26 22:54 UTC (8b133e8); its figures stand in the README's results table, from the extracted layout for
+`signoff run signoff/housebias.toml -j 8` in the CI run of 2026-12-27 07:34 UTC (e1b0124); its figures stand in the README's results table, from the extracted layout for
 hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
 
 .. list-table::
@@ -24,7 +24,7 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
      - C2 = 2 pF, MR in weak inversion, slow two-stage Miller error amplifier on its own bias.
        With RDEG at 3.8 Mohm, ref_pm_deg is 64.14 deg at worst (ff_cold, 5 MS/s) in the signoff run
        and 59.53 deg at the crossing ss, -40 C, 1.62 V, res and cap low (make crossings, pending as
-       ref_pm_5M_crossing); the binding overshoot row holds (1.143% worst, ff_cold, 5 MS/s).
+       ref_pm_5M_crossing); the binding overshoot row holds (1.201% worst, ff_cold, 5 MS/s).
      - Rows tail_overshoot, startup and ref_phase_margin, every corner and both speeds; make
        crossings.
    * - R2
@@ -227,11 +227,11 @@ hb_ota, hb_cmfb and hb_cbias and from the schematic for the other blocks.
        0.85-0.97 V there, up to 321 kohm.
      - high
      - The four top-plate PMOS as pfet_01v8_lvt at 6/0.35 um, at most 9.7 kohm at ss_cold (failure
-       notes). Worst over amplitudes 0.0027% (ff_hot, 20 MS/s) in the signoff run, 0.0025% at
+       notes). Worst over amplitudes 0.0030% (ff_hot, 20 MS/s) in the signoff run, 0.0026% at
        ss_cold.
      - Row settle_amplitude (at most 0.02%, every corner, 20 MS/s) and the reported
-       settle_amplitude_10M: seven steps from reset to 0.05-0.4 V, each with its own hold, in bench
-       vrefstep ahead of its Vref step.
+       settle_amplitude_10M (tt): seven steps from reset to 0.05-0.4 V, each with its own hold, in
+       bench vrefstep ahead of its Vref step.
    * - T1
      - The reference's output filter, measured with the third speed (VG to VGF at 2 Fclk, scref_loop,
        schematic): 24.3 dB at tt, 5 MS/s against 36, since the PMOS switch of the 5 MS/s capacitor

@@ -97,7 +97,7 @@ def table(build):
             if seconds >= 30:
                 lines.append(f"| {name} | {check} | {status} | {seconds / 60:.1f} |")
     lines += ["", "Processor time of the simulations by bench. Each run is one thread except those of the command bench",
-              "model, which runs two decks at once at tt, so its figure is wall time.", "",
+              "model, which runs its decks at once at tt, so its figure is wall time.", "",
               "| configuration | check | bench | runs | processor min | longest run, min |", "|---|---|---|---|---|---|"]
     total = 0
     for name in CONFIGS:

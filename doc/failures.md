@@ -775,6 +775,10 @@ run or bench that showed them.
   again at 14 us, and the run stepped at 29 us on a tail still falling through 128 uA (error_pct
   0.00119, itail_ua 128.9). The row passed on that figure. From the typical state no sample needed
   the fallback in the CI run of 4e535c6.
+- Outcome: `.ci/run` on a clean clone of e1b0124 took 86.4 minutes here (2026-12-27 07:34 UTC, spec
+  75.0 and faults 9.9 minutes, 597 processor minutes, SIGNOFF PASS on all four configurations),
+  against 116.7 for 4e535c6; that of a7a58f6, with each sample's own state, 83.9. Row ci_time stays
+  pending.
 - Fix 2 (kept): row settle_amplitude_10M, a stretch row, is printed at tt alone (vrefstep with steps
   = 1); the other corners' runs at 10 MS/s step only Vref. The amplitude steps at 10 MS/s cost 77
   periods of 100 ns at reltol 1e-4 a run.
