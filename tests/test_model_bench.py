@@ -124,38 +124,33 @@ def test_a_body_without_end_fails(tmp_path):
 
 # the loop deck's figures outside the fit's windows stop the other decks
 
-def test_a_loop_deck_outside_the_windows_stops_the_others(tmp_path, monkeypatch):
+def block_runs_beside(tmp_path, monkeypatch, other, outside):
+    """block_runs at tt with a quick loop deck beside the deck body other, and loop_windows giving outside."""
     loop = tmp_path / "loop_body.sp"
     loop.write_text("loop\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho ugf_mhz = 40\necho pm_deg = 80\n"
                     "echo beta = 0.45\necho itail_ua = 40\n.endc\n.end\n")
-    slow = tmp_path / "slow_body.sp"
-    slow.write_text("slow\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 1m\n.end\n")
+    body = tmp_path / "other_body.sp"
+    body.write_text(other)
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* corner\n")
     netlist.write_text("* none\n")
-    monkeypatch.setattr(model_bench, "decks", lambda corner, fclk: {"settle": slow, "loop": loop})
+    monkeypatch.setattr(model_bench, "decks", lambda corner, fclk: {"other": body, "loop": loop})
     monkeypatch.setattr(model_bench, "transfer", lambda folder: tmp_path / "ota_transfer.txt")
-    monkeypatch.setattr(model_bench, "loop_windows", lambda *args: (1, "itail_fit_a is outside its window"))
+    monkeypatch.setattr(model_bench, "loop_windows", lambda *args: (outside, "itail_fit_a is outside its window" * outside))
+    return model_bench.block_runs(tmp_path, "tt", 1.8, 20e6, header, netlist)
+
+
+def test_a_loop_deck_outside_the_windows_stops_the_others(tmp_path, monkeypatch):
     start = time.monotonic()
     with pytest.raises(model_bench.Refused) as refusal:
-        model_bench.block_runs(tmp_path, "tt", 1.8, 20e6, header, netlist)
+        block_runs_beside(tmp_path, monkeypatch, "slow\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 1m\n.end\n", 1)
     assert time.monotonic() - start < 30
     assert refusal.value.count == 1
     assert refusal.value.measured["itail_ua"] == pytest.approx(40)
 
 
 def test_a_loop_deck_inside_the_windows_waits_for_the_others(tmp_path, monkeypatch):
-    loop = tmp_path / "loop_body.sp"
-    loop.write_text("loop\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho ugf_mhz = 40\necho pm_deg = 80\n"
-                    "echo beta = 0.45\necho itail_ua = 40\n.endc\n.end\n")
-    other = tmp_path / "other_body.sp"
-    other.write_text("other\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho done = 1\n.endc\n.end\n")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
-    netlist.write_text("* none\n")
-    monkeypatch.setattr(model_bench, "decks", lambda corner, fclk: {"other": other, "loop": loop})
-    monkeypatch.setattr(model_bench, "transfer", lambda folder: tmp_path / "ota_transfer.txt")
-    monkeypatch.setattr(model_bench, "loop_windows", lambda *args: (0, ""))
-    measured, table = model_bench.block_runs(tmp_path, "tt", 1.8, 20e6, header, netlist)
+    measured, _ = block_runs_beside(tmp_path, monkeypatch,
+                                    "other\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho done = 1\n.endc\n.end\n", 0)
     assert measured["pm_deg"] == pytest.approx(80)
     assert "done = 1" in (tmp_path / "other.log").read_text()
